@@ -1,0 +1,46 @@
+* Suivet supply rejection at 100 Hz, static circuit in the connect phase
+* ============================================================================
+* psrr.sp                Supply rejection, static circuit
+* ============================================================================
+
+.include ../cells/suivet.spice
+
+* supply with AC stimulus through source impedance
+vsupply  vsrc  0  dc {vdd} ac 1
+rsupply  vsrc  vdd  10
+
+* code 16 through 1 kohm
+rtrim0  trim0  0    1k
+rtrim1  trim1  0    1k
+rtrim2  trim2  0    1k
+rtrim3  trim3  0    1k
+rtrim4  trim4  vdd  1k
+
+xdut  vdd 0 trim0 trim1 trim2 trim3 trim4 vref  suivet
+
+* output load held in the connect phase
+xchold   vref   0    sky130_fd_pr__cap_mim_m3_1  W=50 L=50
+xcsample sample 0    sky130_fd_pr__cap_mim_m3_1  W=25 L=20
+xsconn   vref   gconn sample 0  sky130_fd_pr__nfet_01v8  W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsdis    sample gdis  0      0  sky130_fd_pr__nfet_01v8  W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+vdis   pdis   0  dc 0
+vconn  pconn  0  dc {vdd}
+rdis   pdis   gdis   500
+rconn  pconn  gconn  500
+
+.control
+op
+let vref_op = v(vref)
+let idd_op = -i(vsupply)*1e6
+echo "operating point: vref $&vref_op V, supply current $&idd_op uA"
+if vref_op > 0.5 & vref_op < 1.0 & idd_op > 2
+  ac dec 10 10 1k
+  meas ac gain_100hz find vdb(vref) at=100
+  let psrr_db = -gain_100hz
+  print psrr_db
+else
+  echo "operating point is not the live one: no figure"
+end
+.endc
+
+.end

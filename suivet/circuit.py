@@ -1,0 +1,82 @@
+# ============================================================================
+# circuit.py             Static whole-circuit deck and VREF over temperature
+# ============================================================================
+
+import os
+
+from suivet.spice import Session, SpiceError
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+TOP = os.path.join(ROOT, "cells", "suivet.spice")
+
+READ_COLD = 27.0
+READ_HOT = 85.0
+BOX_TEMPERATURES = [-20.0, -5.0, 10.0, 25.0, 40.0, 55.0, 70.0, 85.0]
+
+# the whole reference in the connect phase, 6 pF on vref, code as a parameter
+STATIC_BENCH = """
+.param code=0
+
+vsupply  vdd  0  dc {vdd}
+
+vtrim0  pin0  0  dc {vdd*(floor(code/1)  - 2*floor(code/2))}
+vtrim1  pin1  0  dc {vdd*(floor(code/2)  - 2*floor(code/4))}
+vtrim2  pin2  0  dc {vdd*(floor(code/4)  - 2*floor(code/8))}
+vtrim3  pin3  0  dc {vdd*(floor(code/8)  - 2*floor(code/16))}
+vtrim4  pin4  0  dc {vdd*(floor(code/16) - 2*floor(code/32))}
+rtrim0  pin0  trim0  1k
+rtrim1  pin1  trim1  1k
+rtrim2  pin2  trim2  1k
+rtrim3  pin3  trim3  1k
+rtrim4  pin4  trim4  1k
+
+xdut  vdd 0 trim0 trim1 trim2 trim3 trim4 vref  suivet
+
+xchold   vref   0    sky130_fd_pr__cap_mim_m3_1  W=50 L=50
+xcsample sample 0    sky130_fd_pr__cap_mim_m3_1  W=25 L=20
+xsconn   vref   gconn sample 0  sky130_fd_pr__nfet_01v8  W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsdis    sample gdis  0      0  sky130_fd_pr__nfet_01v8  W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+vdis   gdis   0  dc 0
+vconn  gconn  0  dc {vdd}
+"""
+
+
+def write_deck(path, includes, options="reltol=1e-5"):
+    lines = ["* Suivet static reference, VREF against code and temperature"]
+    lines += [f".include {name}" for name in includes]
+    lines += [f".include {TOP}", f".options {options}", STATIC_BENCH, ".end"]
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
+class StaticReference:
+    """VREF of the static circuit at a code and temperature, one process."""
+
+    def __init__(self, deck, folder):
+        self.session = Session(deck, folder)
+        self.code = None
+
+    def set_code(self, code):
+        if not 0 <= code <= 31 or int(code) != code:
+            raise ValueError(f"code {code} is not a 5-bit code")
+        if code != self.code:
+            self.session.command(f"alterparam code = {int(code)}")
+            self.session.command("reset")
+            self.code = code
+
+    def vref(self, code, temperature):
+        self.set_code(code)
+        self.session.command(f"option temp = {temperature}")
+        self.session.command("op")
+        vref = self.session.value("v(vref)")
+        supply = -self.session.value("i(vsupply)") * 1e6
+        if not 0.3 < vref < 1.2 or supply < 1.0:
+            raise SpiceError(f"operating point at code {code}, {temperature} C is not the live "
+                             f"one (vref {vref:g} V, supply {supply:g} uA)")
+        return vref
+
+    def sweep(self, code, temperatures):
+        return [self.vref(code, temperature) for temperature in temperatures]
+
+    def close(self):
+        self.session.close()

@@ -1,0 +1,61 @@
+# ============================================================================
+# spice.py               One interactive ngspice process over a pipe
+# ============================================================================
+
+import os
+import re
+import subprocess
+
+MARK = "SUIVET_COMMAND_DONE"
+ERROR = re.compile(r"^\s*(error|fatal)|doanalyses|simulation\(s\) aborted|"
+                   r"no such vector|timestep too small|singular matrix|"
+                   r"gmin stepping failed|source stepping failed", re.I)
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+class Session:
+    """An ngspice process fed one command at a time, so that a Python step
+    (the trim function) can sit between analyses of one loaded circuit."""
+
+    def __init__(self, deck, folder):
+        self.log = open(os.path.join(folder, "ngspice.log"), "w")
+        self.process = subprocess.Popen(
+            ["ngspice", "-i", "-n", deck], cwd=folder,
+            stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+            text=True, bufsize=1)
+        self.command("echo loaded")
+
+    def command(self, text):
+        if self.process.poll() is not None:
+            raise SpiceError(f"ngspice ended with code {self.process.returncode}")
+        self.process.stdin.write(f"{text}\necho {MARK}\n")
+        self.process.stdin.flush()
+        lines = []
+        for line in self.process.stdout:
+            self.log.write(line)
+            if line.strip() == MARK:
+                break
+            lines.append(line)
+        else:
+            raise SpiceError(f"ngspice ended during '{text}'")
+        for line in lines:
+            if ERROR.search(line.replace(MARK, "")):
+                raise SpiceError(f"ngspice failed during '{text}': {line.strip()}")
+        return lines
+
+    def value(self, expression):
+        for line in self.command(f"print {expression}"):
+            match = re.match(r"^\s*\S+\s*=\s*([-+0-9.eE]+)\s*$", line)
+            if match:
+                return float(match.group(1))
+        raise SpiceError(f"ngspice printed no value for {expression}")
+
+    def close(self):
+        if self.process.poll() is None:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.flush()
+            self.process.wait()
+        self.log.close()
