@@ -55,36 +55,36 @@ foreach code 0 31
   op
   let vref_op = v(vref)
   let idd_op = -i(vsupply)*1e6
-  print vref_op idd_op > stability_op_$code.txt
+  print vref_op idd_op > stability_op_$code
 
   * bias loop
   alter vpbias acmag=1
   ac dec 20 0.1 1g
-  wrdata stability_bias_voltage_$code.txt v(bias_drive) i(vpbias)
+  wrdata stability_bias_voltage_$code v(bias_drive) i(vpbias)
   alter vpbias acmag=0
   alter ipbias acmag=1
   ac dec 20 0.1 1g
-  wrdata stability_bias_current_$code.txt v(bias_drive) i(vpbias)
+  wrdata stability_bias_current_$code v(bias_drive) i(vpbias)
   alter ipbias acmag=0
 
   * amplifier loop
   alter vpcore acmag=1
   ac dec 20 0.1 1g
-  wrdata stability_core_voltage_$code.txt v(vcore) i(vpcore)
+  wrdata stability_core_voltage_$code v(vcore) i(vpcore)
   alter vpcore acmag=0
   alter ipcore acmag=1
   ac dec 20 0.1 1g
-  wrdata stability_core_current_$code.txt v(vcore) i(vpcore)
+  wrdata stability_core_current_$code v(vcore) i(vpcore)
   alter ipcore acmag=0
 
   * follower loop
   alter vpbuffer acmag=1
   ac dec 20 0.1 1g
-  wrdata stability_buffer_voltage_$code.txt v(vref) i(vpbuffer)
+  wrdata stability_buffer_voltage_$code v(vref) i(vpbuffer)
   alter vpbuffer acmag=0
   alter ipbuffer acmag=1
   ac dec 20 0.1 1g
-  wrdata stability_buffer_current_$code.txt v(vref) i(vpbuffer)
+  wrdata stability_buffer_current_$code v(vref) i(vpbuffer)
   alter ipbuffer acmag=0
 end
 .endc

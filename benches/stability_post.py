@@ -41,15 +41,15 @@ def read_operating_point(path):
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     for code in CODES:
-        vref, current = read_operating_point(os.path.join(folder, f"stability_op_{code}.txt"))
+        vref, current = read_operating_point(os.path.join(folder, f"stability_op_{code}"))
         live_or_exit(vref, current, f"code {code}")
         print(f"operating point at code {code}: vref {vref:.5f} V, supply {current:.3f} uA")
 
         for loop in LOOPS:
             freq, v_voltage, i_voltage = read_run(
-                os.path.join(folder, f"stability_{loop}_voltage_{code}.txt"))
+                os.path.join(folder, f"stability_{loop}_voltage_{code}"))
             freq_i, v_current, i_current = read_run(
-                os.path.join(folder, f"stability_{loop}_current_{code}.txt"))
+                os.path.join(folder, f"stability_{loop}_current_{code}"))
             if not np.allclose(freq, freq_i):
                 sys.exit(f"stability_post: {loop} runs at code {code} differ in frequency")
             gain = tian_loop_gain(v_voltage, i_voltage, v_current, i_current)
