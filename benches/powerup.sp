@@ -4,6 +4,7 @@
 * ============================================================================
 
 .include ../cells/suivet.spice
+.include load.spice
 
 * supply ramp through source impedance
 vsupply  vsrc  0  pwl(0 0 10u {vdd})
@@ -18,17 +19,10 @@ rtrim4  trim4  vdd  1k
 
 xdut  vdd 0 trim0 trim1 trim2 trim3 trim4 vref  suivet
 
-* output load: 5 pF hold plus 1 pF switched sampling capacitor
-xchold   vref   0    sky130_fd_pr__cap_mim_m3_1  W=50   L=50
-xcsample sample 0    sky130_fd_pr__cap_mim_m3_1  W=25   L=20
-xsconn   vref   gconn sample 0  sky130_fd_pr__nfet_01v8  W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsdis    sample gdis  0      0  sky130_fd_pr__nfet_01v8  W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* non-overlapping 100 kHz phases, 2 ns edges, through 500 ohm
+* output load, non-overlapping 100 kHz phases with 2 ns edges
+xload  vref pconn pdis 0  suivet_load
 vdis   pdis   0  pulse(0 {vdd} 0.1u 2n 2n 4.796u 10u)
 vconn  pconn  0  pulse(0 {vdd} 5.1u 2n 2n 4.796u 10u)
-rdis   pdis   gdis   500
-rconn  pconn  gconn  500
 
 .control
 save v(vref) i(vsupply)

@@ -4,6 +4,7 @@
 * ============================================================================
 
 .include ../cells/suivet.spice
+.include load.spice
 
 * supply with AC stimulus through source impedance
 vsupply  vsrc  0  dc {vdd} ac 1
@@ -18,15 +19,10 @@ rtrim4  trim4  vdd  1k
 
 xdut  vdd 0 trim0 trim1 trim2 trim3 trim4 vref  suivet
 
-* output load held in the connect phase
-xchold   vref   0    sky130_fd_pr__cap_mim_m3_1  W=50 L=50
-xcsample sample 0    sky130_fd_pr__cap_mim_m3_1  W=25 L=20
-xsconn   vref   gconn sample 0  sky130_fd_pr__nfet_01v8  W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsdis    sample gdis  0      0  sky130_fd_pr__nfet_01v8  W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* output load held in the connect phase, 6 pF on vref
+xload  vref pconn pdis 0  suivet_load
 vdis   pdis   0  dc 0
 vconn  pconn  0  dc {vdd}
-rdis   pdis   gdis   500
-rconn  pconn  gconn  500
 
 .control
 op

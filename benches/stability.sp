@@ -7,6 +7,7 @@
 * node plus a current source into the drive node.
 
 .include ../cells/suivet.spice
+.include load.spice
 
 .param code=0
 
@@ -38,15 +39,10 @@ ipcore    0           vcore       dc 0 ac 0
 vpbuffer  buffer_inn  vref        dc 0 ac 0
 ipbuffer  0           vref        dc 0 ac 0
 
-* 6 pF on vref: hold capacitor plus the sampling capacitor, connected
-xchold   vref   0    sky130_fd_pr__cap_mim_m3_1  W=50 L=50
-xcsample sample 0    sky130_fd_pr__cap_mim_m3_1  W=25 L=20
-xsconn   vref   gconn sample 0  sky130_fd_pr__nfet_01v8  W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsdis    sample gdis  0      0  sky130_fd_pr__nfet_01v8  W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* output load held in the connect phase, 6 pF on vref
+xload  vref pconn pdis 0  suivet_load
 vdis   pdis   0  dc 0
 vconn  pconn  0  dc {vdd}
-rdis   pdis   gdis   500
-rconn  pconn  gconn  500
 
 .control
 foreach code 0 31

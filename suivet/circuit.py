@@ -8,6 +8,7 @@ from suivet.spice import Session, SpiceError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TOP = os.path.join(ROOT, "cells", "suivet.spice")
+LOAD = os.path.join(ROOT, "benches", "load.spice")
 
 READ_COLD = 27.0
 READ_HOT = 85.0
@@ -32,19 +33,16 @@ rtrim4  pin4  trim4  1k
 
 xdut  vdd 0 trim0 trim1 trim2 trim3 trim4 vref  suivet
 
-xchold   vref   0    sky130_fd_pr__cap_mim_m3_1  W=50 L=50
-xcsample sample 0    sky130_fd_pr__cap_mim_m3_1  W=25 L=20
-xsconn   vref   gconn sample 0  sky130_fd_pr__nfet_01v8  W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsdis    sample gdis  0      0  sky130_fd_pr__nfet_01v8  W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-vdis   gdis   0  dc 0
-vconn  gconn  0  dc {vdd}
+xload  vref pconn pdis 0  suivet_load
+vdis   pdis   0  dc 0
+vconn  pconn  0  dc {vdd}
 """
 
 
 def write_deck(path, includes, options="reltol=1e-5"):
     lines = ["* Suivet static reference, VREF against code and temperature"]
     lines += [f".include {name}" for name in includes]
-    lines += [f".include {TOP}", f".options {options}", STATIC_BENCH, ".end"]
+    lines += [f".include {TOP}", f".include {LOAD}", f".options {options}", STATIC_BENCH, ".end"]
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")
 
