@@ -1,0 +1,104 @@
+* ============================================================================
+* suivet_trim.spice      Binary-weighted output side of the trim mirror
+* ============================================================================
+
+.subckt suivet_trim vdd vss g d trim0 trim1 trim2 trim3 trim4
+
+* ----------------------------------------------------------------------------
+* Pin inverters
+* ----------------------------------------------------------------------------
+XMI0P  select0 trim0 vdd   vdd  sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static logic, no current once settled
+XMI0N  select0 trim0 vss   vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static logic
+XMI1P  select1 trim1 vdd   vdd  sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static logic
+XMI1N  select1 trim1 vss   vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static logic
+XMI2P  select2 trim2 vdd   vdd  sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static logic
+XMI2N  select2 trim2 vss   vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static logic
+XMI3P  select3 trim3 vdd   vdd  sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static logic
+XMI3N  select3 trim3 vss   vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static logic
+XMI4P  select4 trim4 vdd   vdd  sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static logic
+XMI4N  select4 trim4 vss   vss  sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static logic
+
+* ----------------------------------------------------------------------------
+* Series switches
+* ----------------------------------------------------------------------------
+* Every switch runs at the same current per micron as the unit arrays, so
+* it also acts as a cascode that sets one drain voltage on every unit.
+XMSF   d      vss     fixed vdd  sky130_fd_pr__pfet_01v8 W=8  L=0.5 nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58 $ always on, 1 um a unit
+XMS0   d      select0 bit0  vdd  sky130_fd_pr__pfet_01v8 W=1  L=0.5 nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ 1 um a unit
+XMS1   d      select1 bit1  vdd  sky130_fd_pr__pfet_01v8 W=2  L=0.5 nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ 1 um a unit
+XMS2   d      select2 bit2  vdd  sky130_fd_pr__pfet_01v8 W=4  L=0.5 nf=1 ad=1.16  as=1.16  pd=8.58  ps=8.58  $ 1 um a unit
+XMS3   d      select3 bit3  vdd  sky130_fd_pr__pfet_01v8 W=8  L=0.5 nf=1 ad=2.32  as=2.32  pd=16.58 ps=16.58 $ 1 um a unit
+XMS4   d      select4 bit4  vdd  sky130_fd_pr__pfet_01v8 W=16 L=0.5 nf=1 ad=4.64  as=4.64  pd=32.58 ps=32.58 $ 1 um a unit
+
+* ----------------------------------------------------------------------------
+* Fixed section, 8 units
+* ----------------------------------------------------------------------------
+* Unit W=1.5 L=15 at 6.25 nA. It is moderately inverted for matching and
+* keeps the diode drain above 0.45 V at the slow corner.
+XMF01  fixed  g vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit
+XMF02  fixed  g vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit
+XMF03  fixed  g vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit
+XMF04  fixed  g vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit
+XMF05  fixed  g vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit
+XMF06  fixed  g vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit
+XMF07  fixed  g vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit
+XMF08  fixed  g vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit
+
+* ----------------------------------------------------------------------------
+* Bit 0, 1 unit
+* ----------------------------------------------------------------------------
+XM0A01 bit0   g vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit
+
+* ----------------------------------------------------------------------------
+* Bit 1, 2 units
+* ----------------------------------------------------------------------------
+XM1A01 bit1   g vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit
+XM1A02 bit1   g vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit
+
+* ----------------------------------------------------------------------------
+* Bit 2, 4 units
+* ----------------------------------------------------------------------------
+XM2A01 bit2   g vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit
+XM2A02 bit2   g vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit
+XM2A03 bit2   g vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit
+XM2A04 bit2   g vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit
+
+* ----------------------------------------------------------------------------
+* Bit 3, 8 units
+* ----------------------------------------------------------------------------
+XM3A01 bit3   g vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit
+XM3A02 bit3   g vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit
+XM3A03 bit3   g vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit
+XM3A04 bit3   g vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit
+XM3A05 bit3   g vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit
+XM3A06 bit3   g vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit
+XM3A07 bit3   g vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit
+XM3A08 bit3   g vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit
+
+* ----------------------------------------------------------------------------
+* Bit 4, 16 units
+* ----------------------------------------------------------------------------
+XM4A01 bit4   g vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit
+XM4A02 bit4   g vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit
+XM4A03 bit4   g vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit
+XM4A04 bit4   g vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit
+XM4A05 bit4   g vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit
+XM4A06 bit4   g vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit
+XM4A07 bit4   g vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit
+XM4A08 bit4   g vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit
+XM4A09 bit4   g vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit
+XM4A10 bit4   g vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit
+XM4A11 bit4   g vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit
+XM4A12 bit4   g vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit
+XM4A13 bit4   g vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit
+XM4A14 bit4   g vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit
+XM4A15 bit4   g vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit
+XM4A16 bit4   g vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit
+
+* ----------------------------------------------------------------------------
+* Wire loads (estimates)
+* ----------------------------------------------------------------------------
+Cw_g  g  vss  20f $ estimated wire load, gate line across the arrays
+Cw_d  d  vss  20f $ estimated wire load, drain line across the arrays
+
+.ends suivet_trim
