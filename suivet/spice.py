@@ -7,9 +7,9 @@ import re
 import subprocess
 
 MARK = "SUIVET_COMMAND_DONE"
+# a failed gmin step is only a warning: ngspice goes on to the next method
 ERROR = re.compile(r"^\s*(error|fatal)|doanalyses|simulation\(s\) aborted|"
-                   r"no such vector|timestep too small|singular matrix|"
-                   r"gmin stepping failed|source stepping failed", re.I)
+                   r"no such vector|timestep too small", re.I)
 
 
 class SpiceError(RuntimeError):

@@ -1,0 +1,95 @@
+# Suivet
+
+Suivet is a resistorless, trimmed voltage reference of about 0.77 V on SKY130, for the ECG front end of a wearable patch. The output is the threshold voltage of an nfet_01v8, taken by a threshold extractor, plus a PTAT term made by an asymmetric amplifier on a µT² bias:
+
+    VREF = VTH(T) + A(code) · VPTAT(T)
+
+The weight A is the gain of a 5-bit binary-weighted PMOS mirror that moves current between the two sides of the amplifier's pair. A production trim reads VREF at 27 °C and 85 °C at code 0 and picks the code from a simulated table. A two-stage follower drives the pin. The reference uses nfet_01v8, nfet_01v8_lvt and pfet_01v8 only, with no resistor, and runs from 1.62 to 1.98 V.
+
+## 1. Block diagram
+
+The blocks are shown below. Every feedback loop closes at the top level through a port pair.
+
+    vdd ──┬──────────────┬─────────────────────────────────────────────┐
+          │              │                suivet_core                  │
+     suivet_startup   suivet_bias ── ib_vth ──► suivet_vth ── vth ──┐   │
+          │ (vbn, vbp)   │  µT² bias                                ▼   │
+          └──────────────┤  ── ib_adda ──────────────► suivet_adda ◄── suivet_trim ◄── trim[4:0]
+                         │                              vcore │ fb
+                         └── ib_buf ──► suivet_buffer ◄───────┘
+                                          inp    out ──► vref ──► 5 pF MIM + switched 1 pF
+
+## 2. Results
+
+The table below gives each row of the specification at the typical corner (tt, 1.8 V, 27 °C) and its worst value over the tt, slow (ss, 1.62 V, −20 °C) and fast (ff, 1.98 V, 85 °C) corners. Every figure comes from the schematic with estimated wire loads, in the run `signoff run signoff/suivet.toml` of the last commit; no layout is drawn and no model is built yet.
+
+| Row | Limit | tt | Worst corner | Netlist | Status |
+|---|---|---|---|---|---|
+| VREF at mid-scale code (vref_typical) | 0.70 to 0.80 V | 0.7770 V | | schematic | met |
+| VREF at every corner (vref_every_corner) | 0.65 to 0.85 V | 0.7770 V | 0.7904 V (slow) | schematic | met |
+| TC after trim, 20 mismatch samples a corner (tc_trimmed) | ≤ 75 ppm/°C | 48.7 ppm/°C | 51.5 ppm/°C (fast) | schematic core | met on the schematic; the extracted core is pending |
+| TC stretch (tc_trimmed_stretch) | ≤ 30 ppm/°C | 48.7 ppm/°C | 51.5 ppm/°C | schematic core | missed (stretch) |
+| PSRR at 100 Hz (psrr_100hz) | ≥ 30 dB | 44.0 dB | 42.5 dB (slow) | schematic core | met on the schematic; the extracted core is pending |
+| Output noise 0.1 to 10 Hz, worst code (noise_0p1_10hz) | ≤ 50 uVrms | 55.7 uVrms | 59.2 uVrms (slow) | schematic | missed, pending |
+| Noise stretch (noise_stretch) | ≤ 20 uVrms | 55.7 uVrms | 59.2 uVrms | schematic | missed (stretch) |
+| Supply current (supply_current) | ≤ 8 uA | 4.99 uA | | schematic | met |
+| Start-up error at 200 us (startup) | ≤ 1 % | 0.000 % | 0.000 % | schematic | met |
+| Phase margin, every loop, codes 0 and 31 (phase_margin) | ≥ 50° | 62.1° | 58.4° (fast) | schematic | met |
+| Model against transistors (model_agreement) | ≤ 1 mV | | | model | not built, pending |
+
+The noise is an estimate from .noise on the static circuit in the connect phase, since ngspice has no periodic noise analysis. The TC rows trim every corner and sample with the trim function before the box is taken. Untrimmed, the box TC at code 0 lies between 179 and 259 ppm/°C over the 60 samples, and the trim picks codes 15 to 19.
+
+## 3. Ports
+
+The pins of the top cell, suivet, are listed below in netlist order.
+
+| Pin | Direction | Function |
+|---|---|---|
+| vdd | supply | 1.62 to 1.98 V |
+| vss | supply | ground |
+| trim0 … trim4 | input | trim code, static CMOS levels on vdd; trim4 is the most significant bit |
+| vref | output | reference voltage, for up to 6 pF including a switched sampling capacitor |
+
+The cells and their ports follow.
+
+| Cell | Ports |
+|---|---|
+| suivet_bias | vdd vss vbp vbn loop_drive loop_sense ib_vth ib_adda ib_buf |
+| suivet_startup | vdd vss vbn vbp |
+| suivet_vth | vdd vss ib vth |
+| suivet_adda | vdd vss ib vth fb out mir_g mir_d |
+| suivet_trim | vdd vss g d trim0 trim1 trim2 trim3 trim4 |
+| suivet_core | vdd vss ib_vth ib_adda trim0 trim1 trim2 trim3 trim4 fb vcore |
+| suivet_buffer | vdd vss ib inp inn out |
+| suivet | vdd vss trim0 trim1 trim2 trim3 trim4 vref |
+
+## 4. Use
+
+Two commands do all the set-up on a fresh machine. The first runs the main job, the whole circuit at tt through `signoff sim`, and prints VREF, the supply current and the start-up error. The second runs the unit tests and then `signoff run` on every configuration in signoff/, prints each verdict and the pending list, and fails on SIGNOFF FAIL or ERROR.
+
+    make
+    make test
+
+`make trim-table` simulates the trim table (suivet/trim_table.py, a generated file) again after a change to the circuit. CI runs `.ci/run`, which installs what it uses and calls `make test`.
+
+## 5. Tools
+
+The project needs ngspice (45), the SKY130 kit under $PDK_ROOT, Python 3.11 with numpy, scipy and pytest, GNU make, and `signoff`, the sign-off command of this machine. OpenVAF, Magic, Netgen and KLayout are checked by CI for the model and layout that come next. `signoff run` prints a verdict on its last line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fails stands in signoff/pending, the list of what is not met yet.
+
+## 6. Run time
+
+The CPU time of each bench at tt, one process, from `signoff sim signoff/suivet.toml BENCH --corner tt --samples 0`, is listed below.
+
+| Bench | CPU time at tt |
+|---|---|
+| powerup (1 ms transient) | 25 s |
+| psrr | 2.4 s |
+| noise (32 codes) | 19 s |
+| stability (3 loops, 2 codes) | 6 s |
+| tc (one sample) | 14 s |
+
+The whole `signoff run` took 3 min 24 s of wall time (23 min CPU) on 8 cores. The CI wall time of `.ci/run` on a clean clone is recorded in section 7.
+
+## 7. CI
+
+`.ci/run` prints its wall time on its last line.
