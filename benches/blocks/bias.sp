@@ -138,10 +138,10 @@ echo "vdd_min_v = $&vdd_min_v"
 * ----------------------------------------------------------------------------
 * Power-up, 10 us ramp through 10 ohm
 * ----------------------------------------------------------------------------
-tran 20n 60u uic
+tran 20n 80u uic
 let idd_core = -i(vsup) - i(vm_vth) - i(vm_adda) - i(vm_buf)
-meas tran idd_bias avg idd_core from=50u to=60u
-meas tran ib_final avg i(vm_adda) from=55u to=60u
+meas tran idd_bias avg idd_core from=70u to=80u
+meas tran ib_final avg i(vm_adda) from=75u to=80u
 let settle_error = abs(i(vm_adda)/ib_final - 1)
 meas tran t_settle when settle_error=0.01 cross=last
 let idd_bias_ua = 1e6*idd_bias
