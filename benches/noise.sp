@@ -8,6 +8,9 @@
 .include ../cells/suivet.spice
 .include load.spice
 
+* KLU breaks .noise, so the sparse solver is forced
+.options sparse
+
 .param code=16
 
 * supply through source impedance
@@ -51,6 +54,13 @@ while k < 32
   let k = k + 1
 end
 print codes vrefs currents noises > noise_codes.txt
+
+* contribution of every device at code 31
+alterparam code = 31
+reset
+op
+noise v(vref) vsupply dec 20 0.1 10 1
+print all > noise_devices_31.txt
 .endc
 
 .end

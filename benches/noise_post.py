@@ -2,12 +2,38 @@
 # noise_post.py          Worst output noise over the trim codes
 # ============================================================================
 
+import collections
+import math
 import os
+import re
 import sys
 
 sys.path.insert(0, os.getcwd())
 from suivet.measure import MeasureError, worst  # noqa: E402
 from suivet.operating import live_or_exit, read_table  # noqa: E402
+
+
+BLOCKS = ["xbias", "xstartup", "xcore.xvth", "xcore.xadda", "xcore.xtrim", "xbuffer"]
+DEVICE = re.compile(r"^onoise_total\.m\.xdut\.(\S+?)\.msky130_fd_pr__\w+\s*=\s*(\S+)\s*$")
+
+
+def contributions(path):
+    """Integrated output noise of each block, from the devices' totals."""
+    try:
+        lines = open(path).read().splitlines()
+    except OSError as error:
+        sys.exit(f"noise_post: cannot read {path}: {error}")
+    power = collections.defaultdict(float)
+    for line in lines:
+        match = DEVICE.match(line)
+        if not match:
+            continue
+        instance, value = match.groups()
+        block = next((name for name in BLOCKS if instance.startswith(name + ".")), "other")
+        power[block] += float(value) ** 2
+    if not power:
+        sys.exit(f"noise_post: {path} lists no device contribution")
+    return {block: math.sqrt(value) * 1e6 for block, value in power.items()}
 
 
 def main():
@@ -17,6 +43,11 @@ def main():
         live_or_exit(vref, current, f"code {int(code)}")
         print(f"code {int(code):2d}: vref {vref:.5f} V, supply {current:.3f} uA, "
               f"noise {noise:.2f} uVrms")
+
+    shares = contributions(os.path.join(os.environ.get("SIGNOFF_DIR", "."),
+                                        "noise_devices_31.txt"))
+    print("code 31 contributions in uVrms: " + ", ".join(
+        f"{block.replace('xcore.', '').lstrip('x')} {shares[block]:.2f}" for block in sorted(shares)))
 
     noises = [row[3] for row in rows]
     try:

@@ -37,7 +37,7 @@ def main():
 
     print(f"vref read at {final * 1e6:.3f} us and {check * 1e6:.3f} us")
     print(f"vref_v = {settled:.6f}")
-    print(f"startup_error_pct = {error:.4f}")
+    print(f"startup_error_pct = {error:.6g}")
 
 
 if __name__ == "__main__":

@@ -44,6 +44,7 @@ def main():
         trimmed_tc = box_tc_ppm(BOX_TEMPERATURES, trimmed)
     except MeasureError as failure:
         sys.exit(f"tc: {failure}")
+    print(f"slope_code0_mv = {(hot - cold) * 1e3:.4f}")
     print(f"code = {code}")
     print(f"tc_untrimmed_ppm = {untrimmed_tc:.3f}")
     print(f"tc_ppm = {trimmed_tc:.3f}")

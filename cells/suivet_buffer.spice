@@ -8,7 +8,7 @@
 XMNB   ib     ib     vss    vss    sky130_fd_pr__nfet_01v8     W=2        L=2        nf=1       ad=0.58    as=0.58    pd=4.58    ps=4.58         $ 200 nA diode, IC 0.2
 XMNT1  tail   ib     vss    vss    sky130_fd_pr__nfet_01v8     W=2        L=2        nf=1       ad=0.58    as=0.58    pd=4.58    ps=4.58         $ tail half, VDS 0.18 V worst
 XMNT2  tail   ib     vss    vss    sky130_fd_pr__nfet_01v8     W=2        L=2        nf=1       ad=0.58    as=0.58    pd=4.58    ps=4.58         $ tail half, VDS 0.18 V worst
-XMNS   out    ib     vss    vss    sky130_fd_pr__nfet_01v8     W=2        L=2        nf=1       ad=0.58    as=0.58    pd=4.58    ps=4.58    m=10 $ 2 uA output sink
+XMNS   out    ib     vss    vss    sky130_fd_pr__nfet_01v8     W=2        L=2        nf=1       ad=0.58    as=0.58    pd=4.58    ps=4.58    m=16 $ 3.3 uA output sink, for gm2 of 50 uS at the fast corner
 
 * Input pair
 XMI1   vo1    inp    tail   vss    sky130_fd_pr__nfet_01v8_lvt W=7.2      L=14       nf=1       ad=2.088   as=2.088   pd=14.98   ps=14.98        $ 100 um2 for flicker, IC 0.5
@@ -19,7 +19,7 @@ XMP1   mirror mirror vdd    vdd    sky130_fd_pr__pfet_01v8     W=10       L=2.5 
 XMP2   vo1    mirror vdd    vdd    sky130_fd_pr__pfet_01v8     W=10       L=2.5      nf=1       ad=2.9     as=2.9     pd=20.58   ps=20.58        $ weak inversion, 48 nA/sq
 
 * Output stage
-XMPO   out    vo1    vdd    vdd    sky130_fd_pr__pfet_01v8     W=40       L=1        nf=1       ad=11.6    as=11.6    pd=80.58   ps=80.58        $ weak inversion, 51 nA/sq
+XMPO   out    vo1    vdd    vdd    sky130_fd_pr__pfet_01v8     W=64       L=1        nf=1       ad=18.56   as=18.56   pd=128.58  ps=128.58       $ weak inversion, 51 nA/sq as the load
 
 * Miller compensation
 * MZ sits in triode at about 2.3/gm2, so the Miller zero lands in the left half plane.

@@ -54,13 +54,92 @@ against the mirror pole.
 -----------------------------------
 
 The first bias source had a relative current noise of 665 ppm rms from 0.1 to
-10 Hz, and the whole reference gave 54.4 uVrms (worst code) against the limit
-of 50 uVrms. The per-device breakdown of the .noise run put 49 uVrms of it in
-the bias core (the core mirror legs XMP1 and XMP2 alone 31 and 25 uVrms),
-because VREF moves with ln(I_B) through the moderate-inversion fb device.
+10 Hz, and the whole reference gave 55.7 uVrms (worst code, code 0) against
+the limit of 50 uVrms. The per-device breakdown of the .noise run put 49 uVrms
+of it in the bias core (the core mirror legs XMP1 and XMP2 alone 31 and
+25 uVrms), because VREF moves with ln(I_B) through the moderate-inversion fb
+device. The gate-referred flicker noise per area is about the same for every
+device type in this kit, so area and the pair ratio were the levers. The core
+mirror legs grew from 64 to 400 um², XMN2 and XMN3 from 40 to 120 um², and
+the weak-inversion pair ratio from 8 to 32, which raises the voltage across
+the triode device from about 72 to 114 mV. The relative noise fell to
+180 ppm and the output noise to 26.3 uVrms at tt, now worst at code 31.
 
-1.6 Probe files lost in the stability testbench
------------------------------------------------
+1.6 Bias source that did not start
+----------------------------------
+
+The larger bias devices needed about 3.4 pF on the clamp gate for a margin
+above 60°. With all of it as an nfet_01v8 to vss, the source never started
+within 100 us: the start-up kick overshoots and pulls the clamp gate down, and
+the core then charges that gate only with its own small current. About a
+third of the capacitance is now a MIM capacitor from the clamp gate to vdd,
+so the gate rises with the supply ramp. I_B settles in 34 us at tt and within
+43 us at the slow and fast corners.
+
+1.7 Threshold extractor in strong inversion
+-------------------------------------------
+
+A ground-referenced threshold cannot be taken with the strong-inversion
+extractor of "Resistorless low-power temperature-stable voltage reference",
+section III-B, inside this supply. There the threshold appears between two
+internal nodes and is read by the amplifier. A single-ended copy needs a
+floating triode device whose gate sits near (1 + n)·VT0 plus an overdrive,
+about 1.5 to 1.6 V at the slow corner, which leaves no room for the PMOS that
+feeds it. The extractor is therefore a ratioed self-cascode of two equal
+nfet_01v8, with the lower device in triode fed three times the current of the
+upper one. Its output is VTH plus a term set by the inversion level, with no
+mobility term. That term is PTAT and is absorbed by the trim.
+
+1.8 Trim reach with the planned tail ratio
+------------------------------------------
+
+A tail ratio I_T/I_fb of about 2.7 with a 24-unit fixed mirror section gave a
+reach of only about ±135 ppm/°C. The tail is now 350 nA with 8 fixed units
+(a ratio of about 1.9), and the fb device runs at IC 2.7. The reach at tt is
++217/−165 ppm/°C about code 16, and the fb device keeps 48 % of its code-16
+current at code 31.
+
+1.9 Multi-finger PMOS binned by total width
+-------------------------------------------
+
+Without ngbehavior=hsa, ngspice picks the model bin of a multi-finger
+pfet_01v8 from its total width. The second-stage current of the amplifier then
+read 275 nA instead of 413 nA. Every device is now a single finger, and the
+results agree with and without that setting.
+
+1.10 Residual curvature over the budget
+---------------------------------------
+
+The best box TC at tt is 29.7 ppm/°C for the whole circuit (28.4 ppm/°C for
+the core on an ideal µT² bias) against the budget of 25 ppm/°C for residual
+curvature. The threshold of nfet_01v8 is linear in this kit's model, and the
+bowl comes from the partly inverted devices, about two thirds from the fb
+device and one third from the extractor. Fifteen sets of extractor and pair
+sizes gave 28.7 to 35.8 ppm/°C. The trimmed TC still meets 75 ppm/°C with
+margin. A curvature-correcting term is the planned fix, and the stretch row
+of 30 ppm/°C waits for it.
+
+1.11 Slow start of the threshold node
+-------------------------------------
+
+During power-up VREF first follows the supply to 0.74 V, then falls to
+0.22 V between 20 and 45 us and reaches its final value at about 60 us. The
+threshold node charges the gate of the wide weak-inversion pair device (about
+350 um²) and the extractor from 100 nA, so it slews at about 25 mV/us, and
+the amplifier overshoots once to about 1.0 V when it takes over. The
+start-up row (1 % at 200 us) holds with margin. A faster start would need a
+larger extractor current or a start-up path into the threshold node.
+
+1.12 Simulator tolerance
+------------------------
+
+One mismatch sample of the tc bench (tt, sample 1, code 19) was rerun outside
+CI at reltol 1e-6. Its box TC and both code-0 readings agreed with the
+reltol 1e-5 run to every printed digit (33.016 ppm/°C), so the simulator
+error is well inside its 3 ppm/°C line.
+
+1.13 Probe files lost in the stability testbench
+------------------------------------------------
 
 ngspice read a file name such as stability_op_$code.txt as the variable
 "code.txt", since control-language variable names may hold dots, and every
