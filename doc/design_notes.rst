@@ -20,28 +20,24 @@ node of the loop is the gate of the clamp device, as in the dominant pole of
 "Resistorless low-power temperature-stable voltage reference", section III-A.
 The capacitor was moved to the clamp gate (loop_sense): an nfet_01v8 with its
 body on vss and its gate near 1.0 V, inverted at every corner. The margin is
-66° at tt. The planted fault of the project moves this capacitor back to vbp.
+67.7° at tt. The planted fault of the project moves this capacitor to vbp.
 
 1.2 Follower gm2 below 50 uS
 ----------------------------
 
-The output PMOS of suivet_buffer at 2 uA gives 35.5 uS at tt (32 to 41 uS
-over the corners), against the rule of at least 50 uS. In this kit the
-pfet_01v8 gm/Id flattens at about 17.5 /V in weak inversion (a slope factor
-near 2.2), so 50 uS needs about 2.9 uA. The phase margin was recovered instead
-with a triode nfet_01v8_lvt of about 2.3/gm2 in series with the 1.8 pF Miller
-capacitor, which moves the zero into the left half plane. The ratio gm2/gm1 is
-8.8. The rule stays missed in the first cut; the planned fix is an output stage
-of about 3 uA, which keeps the total supply current near 6.6 uA.
+The first output PMOS of suivet_buffer at 2 uA gave gm2 of 35.5 uS at tt (32
+to 41 uS over the corners), against the rule of at least 50 uS. In this kit
+the pfet_01v8 gm/Id flattens at about 17.5 /V in weak inversion (a slope
+factor near 2.2), so 50 uS needs about 3 uA. The output sink now carries
+16 units (3.3 uA) and the output PMOS is 64 um wide at the same current
+density as the load. With an ideal 200 nA bias, gm2 is 56.9 uS at tt,
+50.8 uS at the fast corner and 65 uS at the slow one, always more than 12
+gm1. The triode device in series with the Miller capacitor stays, and the
+follower margin is 76° in its block testbench. The follower line of the
+current budget grows from 2.6 to 3.9 uA and the whole reference draws 6.2 uA
+at tt, inside the 8 uA of the specification.
 
-1.3 Follower current over its line
-----------------------------------
-
-The follower draws 2.635 uA against 2.6 uA, because its L = 2 mirrors carry
-more than their ratio at the higher drain voltage of the output sink. The
-planned fix is longer mirror devices or a sink scaled down by about 2.5 %.
-
-1.4 Follower offset under mismatch
+1.3 Follower offset under mismatch
 ----------------------------------
 
 Four fixed-seed mismatch samples of the follower alone gave offsets of −1.1,
@@ -50,7 +46,7 @@ directly and is taken out by the trim only as far as it is constant over
 temperature. The planned fix is a larger mirror load and input pair, traded
 against the mirror pole.
 
-1.5 Output noise of the bias source
+1.4 Output noise of the bias source
 -----------------------------------
 
 The first bias source had a relative current noise of 665 ppm rms from 0.1 to
@@ -65,7 +61,7 @@ the weak-inversion pair ratio from 8 to 32, which raises the voltage across
 the triode device from about 72 to 114 mV. The relative noise fell to
 180 ppm and the output noise to 26.3 uVrms at tt, now worst at code 31.
 
-1.6 Bias source that did not start
+1.5 Bias source that did not start
 ----------------------------------
 
 The larger bias devices needed about 3.4 pF on the clamp gate for a margin
@@ -76,7 +72,7 @@ third of the capacitance is now a MIM capacitor from the clamp gate to vdd,
 so the gate rises with the supply ramp. I_B settles in 34 us at tt and within
 43 us at the slow and fast corners.
 
-1.7 Threshold extractor in strong inversion
+1.6 Threshold extractor in strong inversion
 -------------------------------------------
 
 A ground-referenced threshold cannot be taken with the strong-inversion
@@ -90,7 +86,7 @@ nfet_01v8, with the lower device in triode fed three times the current of the
 upper one. Its output is VTH plus a term set by the inversion level, with no
 mobility term. That term is PTAT and is absorbed by the trim.
 
-1.8 Trim reach with the planned tail ratio
+1.7 Trim reach with the planned tail ratio
 ------------------------------------------
 
 A tail ratio I_T/I_fb of about 2.7 with a 24-unit fixed mirror section gave a
@@ -99,7 +95,7 @@ reach of only about ±135 ppm/°C. The tail is now 350 nA with 8 fixed units
 +217/−165 ppm/°C about code 16, and the fb device keeps 48 % of its code-16
 current at code 31.
 
-1.9 Multi-finger PMOS binned by total width
+1.8 Multi-finger PMOS binned by total width
 -------------------------------------------
 
 Without ngbehavior=hsa, ngspice picks the model bin of a multi-finger
@@ -107,8 +103,8 @@ pfet_01v8 from its total width. The second-stage current of the amplifier then
 read 275 nA instead of 413 nA. Every device is now a single finger, and the
 results agree with and without that setting.
 
-1.10 Residual curvature over the budget
----------------------------------------
+1.9 Residual curvature over the budget
+--------------------------------------
 
 The best box TC at tt is 29.7 ppm/°C for the whole circuit (28.4 ppm/°C for
 the core on an ideal µT² bias) against the budget of 25 ppm/°C for residual
@@ -119,7 +115,7 @@ sizes gave 28.7 to 35.8 ppm/°C. The trimmed TC still meets 75 ppm/°C with
 margin. A curvature-correcting term is the planned fix, and the stretch row
 of 30 ppm/°C waits for it.
 
-1.11 Slow start of the threshold node
+1.10 Slow start of the threshold node
 -------------------------------------
 
 During power-up VREF first follows the supply to 0.74 V, then falls to
@@ -130,7 +126,7 @@ the amplifier overshoots once to about 1.0 V when it takes over. The
 start-up row (1 % at 200 us) holds with margin. A faster start would need a
 larger extractor current or a start-up path into the threshold node.
 
-1.12 Simulator tolerance
+1.11 Simulator tolerance
 ------------------------
 
 One mismatch sample of the tc bench (tt, sample 1, code 19) was rerun outside
@@ -138,9 +134,59 @@ CI at reltol 1e-6. Its box TC and both code-0 readings agreed with the
 reltol 1e-5 run to every printed digit (33.016 ppm/°C), so the simulator
 error is well inside its 3 ppm/°C line.
 
-1.13 Probe files lost in the stability testbench
+1.12 Probe files lost in the stability testbench
 ------------------------------------------------
 
 ngspice read a file name such as stability_op_$code.txt as the variable
 "code.txt", since control-language variable names may hold dots, and every
 write failed. The file names now end with the variable.
+
+2. Crossing runs
+================
+
+The whole circuit was run once outside CI at crossings that the corners of
+the specification do not hold. The fast corner at 1.62 V gave VREF 0.7696 V,
+a start-up error under 1e-6 % and a worst phase margin of 62.7°. With the
+passives opposite the transistors, the slow corner with low resistors and
+capacitors gave VREF 0.7912 V and a worst margin of 61.6°, and the fast corner
+with high ones gave VREF 0.7675 V and 62.1°. Every row held. The psrr, noise
+and tc benches have not been run at these crossings.
+
+3. Block budgets still missed
+=============================
+
+The misses below leave every row of the specification met at the three
+corners, and each is listed with its planned fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20 30
+
+   * - Item
+     - Budget
+     - First cut (tt)
+     - Planned fix
+   * - Residual curvature at the best code
+     - 25 ppm/°C
+     - 29.7 ppm/°C
+     - curvature-correcting term
+   * - Trim reach about the best code
+     - +230/−180 ppm/°C
+     - +217/−165 ppm/°C
+     - none needed while the spread stays at codes 16 and 17
+   * - fb device current at code 31
+     - ≥ 50 % of code 16 (aim)
+     - 48 %
+     - follows the reach; the 40 % floor holds
+   * - Bias settling
+     - about 30 us
+     - 34 us (43 us slow)
+     - start-up help on the clamp gate
+   * - Bias diode drain at the slow corner
+     - ≥ 0.45 V
+     - 0.53 V (0.08 V margin)
+     - shorter XMP3 once settling allows
+   * - Supply current
+     - 5.7 uA
+     - 6.24 uA
+     - the follower takes 3.9 uA for gm2 ≥ 50 uS

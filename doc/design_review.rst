@@ -52,9 +52,12 @@ signoff/pending.
      - An nfet MOS capacitor on vbp is depleted at the slow corner and gives
        0.3 Cox, so a bias loop set to 60° at tt falls to about 30°.
      - serious
-     - MOS capacitors stay inverted: a pfet_01v8 from vbp to vdd. The bias
-       margin is set at the slow corner.
-     - stability bench at every corner; planted fault on the capacitor's node
+     - MOS capacitors stay inverted at every corner. The bias loop's
+       capacitor sits on the clamp gate, its high-impedance node: an
+       nfet_01v8 inverted near 1.0 V plus a MIM capacitor to vdd (a capacitor
+       on vbp, a diode node, left the loop unstable).
+     - stability bench at every corner (bias loop 66.8 to 69.8°); planted
+       fault moving the capacitor to vbp
    * - 5
      - The follower's poles give 49 to 52° instead of 60° (gm2 = 25 uS,
        Cc ≈ 3.2 pF, uncancelled right-half-plane zero), and its output-side
@@ -63,7 +66,8 @@ signoff/pending.
      - gm2 ≥ 50 uS and ≥ 8 gm1, output PMOS in weak inversion near 2 uA, a
        triode MOS in series with the Miller capacitor, both input-pair drains
        in the headroom rules.
-     - stability bench (follower loop) at every corner
+     - stability bench (follower loop, 66.6 to 100.6° over the corners);
+       gm2 of 56.9 uS at tt in the follower testbench
    * - 6
      - A strongly inverted fb device gives VREF ≈ 0.89 V and +520 ppm/°C,
        beyond any trim.
@@ -77,7 +81,8 @@ signoff/pending.
      - moderate
      - Budget restated at 51 ppm/°C with a code-map line; the tc deck runs at
        reltol 1e-5.
-     - tc bench options; one sample at reltol 1e-6 outside CI is not yet run
+     - tc deck options; one tc sample rerun at reltol 1e-6 outside CI moved
+       nothing (design notes, simulator tolerance)
    * - 8
      - The CI time budget left out the untrimmed box, the model bench and the
        faults' reruns (56 to 104 minutes on 2 cores).
@@ -98,7 +103,8 @@ signoff/pending.
      - moderate
      - The fb device keeps at least 40 % of its mid-scale current at code 31;
        operating point and stability are run at codes 0 and 31.
-     - stability bench at codes 0 and 31
+     - stability bench at codes 0 and 31; core testbench (48 % at code 31
+       at tt); noise bench operating points at every code and corner
    * - 11
      - The required amplifier is a differential difference amplifier with two
        input pairs. The design has one asymmetric pair (vth against fb), whose
@@ -119,20 +125,23 @@ signoff/pending.
        near −1.95 mV, reads about −0.4 mV at code 0 and is refused although a
        code near 3 trims it.
      - moderate
-     - Code 0 is placed so that the 27 to 85 °C slope at code 0 is at least
-       +3.5 mV at tt, which leaves +1.5 mV for a part at the low-TC end of the
-       spread after its curvature. The trim aims at the simulated box-optimal
-       slope, not at zero. The 20 % reach margin at both ends is checked on
-       the mismatch spread.
-     - trim table (slope at code 0); tc bench at every corner and sample (every
-       sample must trim)
+     - Fixed. Code 0 lies far above the spread: over 60 mismatch samples at
+       the three corners its 27 to 85 °C slope is 12.3 to 12.9 mV, against a
+       box-optimal target of 2.4 mV (which includes the curvature), and every
+       part trims to code 16 or 17, so the reach has far more than 20 % to
+       spare at both ends. The trim aims at the simulated box-optimal slope,
+       not at zero.
+     - tc bench at every corner and sample (slope_code0_mv, code); trim
+       tests
    * - 13
      - A noise bench at mid-scale code reports about 41 uVrms while a part
        trimmed near code 28 has I_T/I_fb ≈ 4.7 and about 52 uVrms.
      - moderate
-     - The noise bench runs every code from 0 to 31 and reports the worst, so
-       the trimmed code of any part is covered. Tail and mirror noise are
-       budgeted at the I_T/I_fb of code 31.
+     - Fixed. The noise bench runs every code from 0 to 31 and reports the
+       worst, so the trimmed code of any part is covered, and prints each
+       block's share at code 31. Code 31 is the worst at every corner, where
+       the amplifier gives 18.6 to 20.9 uVrms against its 25 uVrms line and
+       the total is 25.5 to 27.5 uVrms.
      - noise bench (vn_uvrms is the worst code; vn_code31_uvrms)
 
 2. Cases that held

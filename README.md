@@ -21,23 +21,29 @@ The blocks are shown below. Every feedback loop closes at the top level through 
 
 ## 2. Results
 
-The table below gives each row of the specification at the typical corner (tt, 1.8 V, 27 °C) and its worst value over the tt, slow (ss, 1.62 V, −20 °C) and fast (ff, 1.98 V, 85 °C) corners. Every figure comes from the schematic with estimated wire loads, in the run `signoff run signoff/suivet.toml` of the last commit; no layout is drawn and no model is built yet.
+The table below gives each row of the specification at the typical corner (tt, 1.8 V, 27 °C) and its worst value over the tt, slow (ss, 1.62 V, −20 °C) and fast (ff, 1.98 V, 85 °C) corners. Every figure comes from the schematic with estimated wire loads, in the run `signoff run signoff/suivet.toml` of the commit that added this table (verdict SIGNOFF OPEN); no layout is drawn and no model is built yet. The TC rows hold 20 fixed-seed mismatch samples at each corner.
 
-| Row | Limit | tt | Worst corner | Netlist | Status |
+| Row | Limit | tt | Worst, corner | Netlist | Status |
 |---|---|---|---|---|---|
-| VREF at mid-scale code (vref_typical) | 0.70 to 0.80 V | 0.7770 V | | schematic | met |
-| VREF at every corner (vref_every_corner) | 0.65 to 0.85 V | 0.7770 V | 0.7904 V (slow) | schematic | met |
-| TC after trim, 20 mismatch samples a corner (tc_trimmed) | ≤ 75 ppm/°C | 48.7 ppm/°C | 51.5 ppm/°C (fast) | schematic core | met on the schematic; the extracted core is pending |
-| TC stretch (tc_trimmed_stretch) | ≤ 30 ppm/°C | 48.7 ppm/°C | 51.5 ppm/°C | schematic core | missed (stretch) |
-| PSRR at 100 Hz (psrr_100hz) | ≥ 30 dB | 44.0 dB | 42.5 dB (slow) | schematic core | met on the schematic; the extracted core is pending |
-| Output noise 0.1 to 10 Hz, worst code (noise_0p1_10hz) | ≤ 50 uVrms | 55.7 uVrms | 59.2 uVrms (slow) | schematic | missed, pending |
-| Noise stretch (noise_stretch) | ≤ 20 uVrms | 55.7 uVrms | 59.2 uVrms | schematic | missed (stretch) |
-| Supply current (supply_current) | ≤ 8 uA | 4.99 uA | | schematic | met |
-| Start-up error at 200 us (startup) | ≤ 1 % | 0.000 % | 0.000 % | schematic | met |
-| Phase margin, every loop, codes 0 and 31 (phase_margin) | ≥ 50° | 62.1° | 58.4° (fast) | schematic | met |
+| VREF at mid-scale code (vref_typical) | 0.70 to 0.80 V | 0.7771 V | | schematic | met |
+| VREF at every corner (vref_every_corner) | 0.65 to 0.85 V | 0.7771 V | 0.7913 V, slow | schematic | met |
+| TC after trim (tc_trimmed) | ≤ 75 ppm/°C | 33.5 ppm/°C | 33.5 ppm/°C, slow | schematic core | met on the schematic; the extracted core is pending |
+| TC stretch (tc_trimmed_stretch) | ≤ 30 ppm/°C | 33.5 ppm/°C | 33.5 ppm/°C, slow | schematic core | missed (stretch) |
+| PSRR at 100 Hz (psrr_100hz) | ≥ 30 dB | 44.4 dB | 43.4 dB, slow | schematic core | met on the schematic; the extracted core is pending |
+| Output noise 0.1 to 10 Hz, worst code (noise_0p1_10hz) | ≤ 50 uVrms | 26.3 uVrms | 27.5 uVrms, fast | schematic | met |
+| Noise stretch (noise_stretch) | ≤ 20 uVrms | 26.3 uVrms | 27.5 uVrms, fast | schematic | missed (stretch) |
+| Supply current (supply_current) | ≤ 8 uA | 6.24 uA | | schematic | met |
+| Start-up error at 200 us (startup) | ≤ 1 % | 0 % | 1.5e-7 %, fast | schematic | met |
+| Phase margin, every loop, codes 0 and 31 (phase_margin) | ≥ 50° | 64.2° | 62.8°, fast | schematic | met |
 | Model against transistors (model_agreement) | ≤ 1 mV | | | model | not built, pending |
 
-The noise is an estimate from .noise on the static circuit in the connect phase, since ngspice has no periodic noise analysis. The TC rows trim every corner and sample with the trim function before the box is taken. Untrimmed, the box TC at code 0 lies between 179 and 259 ppm/°C over the 60 samples, and the trim picks codes 15 to 19.
+The noise is an estimate from .noise on the static circuit in the connect phase, since ngspice has no periodic noise analysis. It is the worst over all 32 codes, which is code 31 at every corner; there the amplifier gives 19.7 uVrms, the bias 12.1, the follower 9.9, the extractor 6.5 and the trim mirror 3.8 (tt). The TC rows trim every corner and sample with the trim function before the box is taken. At code 0 the box TC lies between 199 and 223 ppm/°C and the 27 to 85 °C slope between 12.3 and 12.9 mV over the 60 samples, and the trim picks codes 16 and 17. The three loops (bias, amplifier, follower) have their margins at codes 0 and 31 listed below for tt.
+
+| Loop | Code 0 | Code 31 |
+|---|---|---|
+| bias source | 67.7° | 67.7° |
+| asymmetric amplifier | 64.2° | 67.8° |
+| follower | 74.9° | 70.6° |
 
 ## 3. Ports
 
@@ -78,18 +84,18 @@ The project needs ngspice (45), the SKY130 kit under $PDK_ROOT, Python 3.11 with
 
 ## 6. Run time
 
-The CPU time of each bench at tt, one process, from `signoff sim signoff/suivet.toml BENCH --corner tt --samples 0`, is listed below.
+The CPU time of each bench at tt, from `signoff sim signoff/suivet.toml BENCH --corner tt --samples 0`, is listed below.
 
 | Bench | CPU time at tt |
 |---|---|
-| powerup (1 ms transient) | 25 s |
-| psrr | 2.4 s |
-| noise (32 codes) | 19 s |
-| stability (3 loops, 2 codes) | 6 s |
-| tc (one sample) | 14 s |
+| powerup (1 ms transient) | 31 s |
+| psrr | 2.3 s |
+| noise (32 codes) | 23 s |
+| stability (3 loops, 2 codes) | 6.5 s |
+| tc (one sample) | 16 s |
 
-The whole `signoff run` took 3 min 24 s of wall time (23 min CPU) on 8 cores. The CI wall time of `.ci/run` on a clean clone is recorded in section 7.
+The whole `signoff run signoff/suivet.toml` took 3 min 45 s of wall time and 25 min of CPU on 8 cores.
 
 ## 7. CI
 
-`.ci/run` prints its wall time on its last line.
+`.ci/run` prints its wall time on its last line. On a clean clone on 8 cores it took CI_WALL.
