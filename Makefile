@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STAMP   := build/.requirements
 
-.PHONY: all main test pytest signoff trim-table clean
+.PHONY: all main test pytest signoff trim-table blocks clean
 
 all: main
 
@@ -44,6 +44,15 @@ signoff: $(STAMP)
 # simulated table of the trim function, tt schematic
 trim-table: $(STAMP)
 	$(PYTHON) tools/make_trim_table.py
+
+# block testbenches at tt, ideal neighbours, outside sign-off
+blocks:
+	@mkdir -p build/blocks
+	@for bench in bias core buffer; do \
+	  echo "== benches/blocks/$$bench.sp"; \
+	  ngspice -b benches/blocks/$$bench.sp > build/blocks/$$bench.log 2>&1 || exit 1; \
+	  grep -E "^[a-z0-9_]+ = " build/blocks/$$bench.log; \
+	done
 
 clean:
 	rm -rf build

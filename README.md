@@ -76,7 +76,7 @@ Two commands do all the set-up on a fresh machine. The first runs the main job, 
     make
     make test
 
-`make trim-table` simulates the trim table (suivet/trim_table.py, a generated file) again after a change to the circuit. CI runs `.ci/run`, which installs what it uses and calls `make test`.
+`make trim-table` simulates the trim table (suivet/trim_table.py, a generated file) again after a change to the circuit, and `make blocks` runs the block testbenches in benches/blocks at tt with ideal neighbours. CI runs `.ci/run`, which installs what it uses and calls `make test`.
 
 ## 5. Tools
 
