@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STAMP   := build/.requirements
 
-.PHONY: all main test pytest signoff trim-table blocks clean
+.PHONY: all main test pytest signoff trim-table blocks plots clean
 
 all: main
 
@@ -44,6 +44,11 @@ signoff: $(STAMP)
 # simulated table of the trim function, tt schematic
 trim-table: $(STAMP)
 	$(PYTHON) tools/make_trim_table.py
+
+# README curves, tt schematic
+plots: $(STAMP)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements-plots.txt
+	$(PYTHON) tools/plot_curves.py
 
 # block testbenches at tt, ideal neighbours, outside sign-off
 blocks:

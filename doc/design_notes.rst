@@ -118,13 +118,15 @@ of 30 ppm/°C waits for it.
 1.10 Slow start of the threshold node
 -------------------------------------
 
-During power-up VREF first follows the supply to 0.74 V, then falls to
-0.22 V between 20 and 45 us and reaches its final value at about 60 us. The
-threshold node charges the gate of the wide weak-inversion pair device (about
-350 um²) and the extractor from 100 nA, so it slews at about 25 mV/us, and
-the amplifier overshoots once to about 1.0 V when it takes over. The
-start-up row (1 % at 200 us) holds with margin. A faster start would need a
-larger extractor current or a start-up path into the threshold node.
+During power-up at tt the threshold node charges the gate of the wide
+weak-inversion pair device (about 350 um²) and the extractor from 100 nA, so
+it is ready only at about 20 us, and the amplifier loop takes over at about
+30 us once the bias has settled. Its first stage is then saturated, so the
+output slews up to 1.28 V before the loop takes hold, and VREF follows to
+1.24 V at 35.5 us. VREF is within 1 % of its final value from about 40 us
+(doc/powerup.png). The start-up row (1 % at 200 us) holds with margin. A
+faster, cleaner start would need a larger extractor current, a start-up path
+into the threshold node, or a clamp on the amplifier output during start.
 
 1.11 Simulator tolerance
 ------------------------
