@@ -11,7 +11,9 @@
 
 .param code=0
 
-vsupply  vdd  0  dc {vdd}
+* supply through source impedance, held at its final value
+vsupply  vsrc  0  dc {vdd}
+rsupply  vsrc  vdd  10
 
 * code bits through 1 kohm
 vtrim0  pin0  0  dc {vdd*(floor(code/1)  - 2*floor(code/2))}

@@ -18,7 +18,8 @@ BOX_TEMPERATURES = [-20.0, -5.0, 10.0, 25.0, 40.0, 55.0, 70.0, 85.0]
 STATIC_BENCH = """
 .param code=0
 
-vsupply  vdd  0  dc {vdd}
+vsupply  vsrc  0  dc {vdd}
+rsupply  vsrc  vdd  10
 
 vtrim0  pin0  0  dc {vdd*(floor(code/1)  - 2*floor(code/2))}
 vtrim1  pin1  0  dc {vdd*(floor(code/2)  - 2*floor(code/4))}
@@ -45,6 +46,22 @@ def write_deck(path, includes, options="reltol=1e-5"):
     lines += [f".include {TOP}", f".include {LOAD}", f".options {options}", STATIC_BENCH, ".end"]
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")
+
+
+KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech",
+                   "combined", "sky130.lib.spice")
+CELLS = ["suivet_bias", "suivet_startup", "suivet_vth", "suivet_adda", "suivet_trim",
+         "suivet_core", "suivet_buffer"]
+
+
+def write_schematic_deck(path, process="tt", vdd=1.8):
+    """Deck on the kit's models and the schematic cells, outside sign-off."""
+    header = os.path.join(os.path.dirname(path), "schematic_header.spice")
+    lines = [f".lib {KIT} {process}", f".param vdd={vdd}", ".temp 27"]
+    lines += [f".include {os.path.join(ROOT, 'cells', cell + '.spice')}" for cell in CELLS]
+    with open(header, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    write_deck(path, [header])
 
 
 class StaticReference:

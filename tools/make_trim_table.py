@@ -13,26 +13,16 @@ import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
-from suivet.circuit import BOX_TEMPERATURES, READ_COLD, READ_HOT, StaticReference, write_deck  # noqa: E402
+from suivet.circuit import (BOX_TEMPERATURES, READ_COLD, READ_HOT, StaticReference,  # noqa: E402
+                            write_schematic_deck)
 from suivet.measure import box_tc_ppm  # noqa: E402
 
-KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech",
-                   "combined", "sky130.lib.spice")
-CELLS = ["suivet_bias", "suivet_startup", "suivet_vth", "suivet_adda", "suivet_trim",
-         "suivet_core", "suivet_buffer"]
 OUTPUT = os.path.join(ROOT, "suivet", "trim_table.py")
 
 
 def simulate(folder):
     deck = os.path.join(folder, "table.sp")
-    includes = [os.path.join(ROOT, "cells", f"{cell}.spice") for cell in CELLS]
-    write_deck(deck, [], options="reltol=1e-5")
-    with open(deck) as handle:
-        text = handle.read()
-    header = f".lib {KIT} tt\n.param vdd=1.8\n.temp 27\n" + "".join(
-        f".include {name}\n" for name in includes)
-    with open(deck, "w") as handle:
-        handle.write(text.replace("\n", "\n" + header, 1))
+    write_schematic_deck(deck)
 
     temperatures = sorted(set(BOX_TEMPERATURES + [READ_COLD, READ_HOT]))
     reference = StaticReference(deck, folder)

@@ -17,8 +17,7 @@ import numpy as np  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
-from suivet.circuit import StaticReference, write_deck  # noqa: E402
-from tools.make_trim_table import CELLS, KIT  # noqa: E402
+from suivet.circuit import StaticReference, write_schematic_deck  # noqa: E402
 
 CODES = [0, 8, 16, 24, 31]
 TEMPERATURES = np.linspace(-20, 85, 22)
@@ -28,13 +27,7 @@ POWERUP = os.path.join(ROOT, "build", "signoff", "suivet.sim.powerup", "spec", "
 
 def temperature_curves(folder):
     deck = os.path.join(folder, "curves.sp")
-    write_deck(deck, [], options="reltol=1e-5")
-    with open(deck) as handle:
-        text = handle.read()
-    header = f".lib {KIT} tt\n.param vdd=1.8\n.temp 27\n" + "".join(
-        f".include {os.path.join(ROOT, 'cells', cell + '.spice')}\n" for cell in CELLS)
-    with open(deck, "w") as handle:
-        handle.write(text.replace("\n", "\n" + header, 1))
+    write_schematic_deck(deck)
     reference = StaticReference(deck, folder)
     try:
         return {code: reference.sweep(code, list(TEMPERATURES)) for code in CODES}
