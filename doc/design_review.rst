@@ -151,4 +151,4 @@ The ADDA common source at 0.19 V (slow) and 0.27 V (fast), the follower input
 pair at 0.16 V against 0.14 V needed with VREF at 0.80 V, recovery from the
 125 mV charge-sharing step within the connect phase at −20 and 85 °C, the
 static start-up with no zero-current solution, and the current (5.7 uA),
-noise (41 uVrms) and settling arithmetic were worked by hand and held.
+noise (41 uVrms) and settling arithmetic of the plan held when worked through.

@@ -4,7 +4,7 @@
 
 import os
 
-from suivet.spice import Session, SpiceError
+from suivet.spice import Simulator, SpiceError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TOP = os.path.join(ROOT, "cells", "suivet.spice")
@@ -68,23 +68,23 @@ class StaticReference:
     """VREF of the static circuit at a code and temperature, one process."""
 
     def __init__(self, deck, folder):
-        self.session = Session(deck, folder)
+        self.simulator = Simulator(deck, folder)
         self.code = None
 
     def set_code(self, code):
         if not 0 <= code <= 31 or int(code) != code:
             raise ValueError(f"code {code} is not a 5-bit code")
         if code != self.code:
-            self.session.command(f"alterparam code = {int(code)}")
-            self.session.command("reset")
+            self.simulator.command(f"alterparam code = {int(code)}")
+            self.simulator.command("reset")
             self.code = code
 
     def vref(self, code, temperature):
         self.set_code(code)
-        self.session.command(f"option temp = {temperature}")
-        self.session.command("op")
-        vref = self.session.value("v(vref)")
-        supply = -self.session.value("i(vsupply)") * 1e6
+        self.simulator.command(f"option temp = {temperature}")
+        self.simulator.command("op")
+        vref = self.simulator.value("v(vref)")
+        supply = -self.simulator.value("i(vsupply)") * 1e6
         if not 0.3 < vref < 1.2 or supply < 1.0:
             raise SpiceError(f"operating point at code {code}, {temperature} C is not the live "
                              f"one (vref {vref:g} V, supply {supply:g} uA)")
@@ -94,4 +94,4 @@ class StaticReference:
         return [self.vref(code, temperature) for temperature in temperatures]
 
     def close(self):
-        self.session.close()
+        self.simulator.close()

@@ -16,7 +16,7 @@ class SpiceError(RuntimeError):
     pass
 
 
-class Session:
+class Simulator:
     """An ngspice process fed one command at a time, so that a Python step
     (the trim function) can sit between analyses of one loaded circuit."""
 
