@@ -1,0 +1,65 @@
+# ============================================================================
+# test_operating.py      Live operating point, print tables, noise shares
+# ============================================================================
+
+import importlib.util
+import math
+import os
+
+import pytest
+
+from suivet.operating import is_live, read_table
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+NAMES = ["codes", "vrefs", "currents", "noises"]
+
+spec = importlib.util.spec_from_file_location(
+    "noise_post", os.path.join(os.path.dirname(CASES), "..", "benches", "noise_post.py"))
+noise_post = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(noise_post)
+
+
+@pytest.mark.parametrize("vref, supply, live", [
+    (0.777, 6.2, True),
+    (0.02, 6.2, False),
+    (1.79, 6.2, False),
+    (0.777, 0.05, False),
+    (float("nan"), 6.2, False),
+])
+def test_live_operating_point(vref, supply, live):
+    assert is_live(vref, supply) is live
+
+
+def test_read_table_good():
+    rows = read_table(os.path.join(CASES, "noise_codes_good.txt"), NAMES, 32)
+    assert rows[0] == [0.0, 0.80, 6.2, 20.0]
+    assert rows[31][3] == pytest.approx(26.2)
+
+
+@pytest.mark.parametrize("name", ["noise_codes_garbled.txt", "noise_codes_short.txt",
+                                  "no_such_file.txt"])
+def test_read_table_refuses(name):
+    with pytest.raises(SystemExit):
+        read_table(os.path.join(CASES, name), NAMES, 32)
+
+
+def test_read_table_wrong_columns():
+    with pytest.raises(SystemExit):
+        read_table(os.path.join(CASES, "noise_codes_good.txt"), NAMES[::-1], 32)
+
+
+def test_noise_shares_by_block():
+    shares = noise_post.contributions(os.path.join(CASES, "noise_devices_known.txt"))
+    # each device's total counts once, its 1/f part is not added again
+    assert shares["xbias"] == pytest.approx(5.0)
+    assert shares["xcore.xadda"] == pytest.approx(13.0)
+    assert shares["xbuffer"] == pytest.approx(7.0)
+    total = math.sqrt(sum(value ** 2 for value in shares.values()))
+    assert total == pytest.approx(math.sqrt(25 + 169 + 49))
+
+
+def test_noise_shares_refuse_empty(tmp_path):
+    empty = tmp_path / "devices.txt"
+    empty.write_text("onoise_total = 2.6e-05\n")
+    with pytest.raises(SystemExit):
+        noise_post.contributions(str(empty))
