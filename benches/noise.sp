@@ -13,7 +13,8 @@
 
 .param code=16
 
-* supply through source impedance
+* supply at its final value through source impedance; the ramp belongs to
+* the power-up testbench, since .op would read its 0 V start
 vsupply  vsrc  0  dc {vdd} ac 1
 rsupply  vsrc  vdd  10
 

@@ -6,7 +6,8 @@
 .include ../cells/suivet.spice
 .include load.spice
 
-* supply with AC stimulus through source impedance
+* supply at its final value with an AC stimulus, through source impedance;
+* the ramp belongs to the power-up testbench, since .op would read its 0 V start
 vsupply  vsrc  0  dc {vdd} ac 1
 rsupply  vsrc  vdd  10
 

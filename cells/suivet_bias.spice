@@ -79,7 +79,7 @@ XMN0c   clamp_b    loop_sense vss     vss sky130_fd_pr__nfet_01v8     W=0.5   L=
 * is lifted with the supply ramp and the start-up does not have to charge all
 * of it from the small core current.
 XCC     vss        loop_sense vss     vss sky130_fd_pr__nfet_01v8     W=16    L=16     nf=1 ad=4.64   as=4.64   pd=32.58  ps=32.58  $ MOS capacitor, about 2.2 pF, inverted
-XCV     loop_sense vdd                    sky130_fd_pr__cap_mim_m3_1  W=25    L=25                                                         $ about 1.3 pF to vdd
+XCV     loop_sense vdd                    sky130_fd_pr__cap_mim_m3_1  W=25    L=25                                                         $ 1.3 pF to vdd, lifts the clamp gate with the supply ramp
 
 * ----------------------------------------------------------------------------
 * Estimated wire loads

@@ -23,7 +23,7 @@ XMPO   out    vo1    vdd    vdd    sky130_fd_pr__pfet_01v8     W=64       L=1   
 
 * Miller compensation
 * MZ sits in triode at about 2.3/gm2, so the Miller zero lands in the left half plane.
-XCC    vo1    zero                 sky130_fd_pr__cap_mim_m3_1  W=29.85    L=29.85                                                                $ 1.8 pF
+XCC    vo1    zero                 sky130_fd_pr__cap_mim_m3_1  W=29.85    L=29.85                                                                $ Miller capacitor, 1.8 pF for 60 degrees with 6 pF on out
 XMZ    zero   vdd    out    vss    sky130_fd_pr__nfet_01v8_lvt W=0.5      L=3.5      nf=1       ad=0.145   as=0.145   pd=1.58    ps=1.58         $ 65 kohm triode
 
 * Wire loads

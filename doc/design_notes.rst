@@ -6,8 +6,12 @@ Suivet design notes
 ==================
 
 Each failure met while the first circuit was built is listed with its cause
-and its fix. Figures are from the schematic at tt (1.8 V, 27 °C) unless a
-corner is named.
+and its fix. Every figure is from the schematic with estimated wire loads, at
+tt (1.8 V, 27 °C) unless a corner is named. A figure of one block comes from
+its testbench in benches/blocks, with ideal neighbours. A figure of the whole
+reference comes from `signoff sim signoff/suivet.toml BENCH --corner tt`
+with the circuit as the note describes it, or, where a corner range or a
+mismatch sample is quoted, from the `signoff run` recorded in the README.
 
 1.1 Bias loop unstable with the capacitor on vbp
 ------------------------------------------------
