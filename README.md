@@ -103,4 +103,4 @@ The whole `signoff run signoff/suivet.toml` took 3 min 45 s of wall time and 25 
 
 ## 7. CI
 
-`.ci/run` prints its wall time on its last line. On a clean clone on 8 cores, with an empty HOME, it took 229 s and ended with SIGNOFF OPEN (exit 0). The CI time budget is 30 minutes on 8 cores.
+`.ci/run` prints its wall time on its last line. On a clean clone on 8 cores, with an empty HOME, it took 235 s and ended with SIGNOFF OPEN (exit 0). The CI time budget is 30 minutes on 8 cores.
