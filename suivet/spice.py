@@ -12,8 +12,31 @@ ERROR = re.compile(r"^\s*(error|fatal)|doanalyses|simulation\(s\) aborted|"
                    r"no such vector|timestep too small", re.I)
 
 
+# the lines of signoff's own .spiceinit, for runs outside signoff
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+
 class SpiceError(RuntimeError):
     pass
+
+
+def environment(folder):
+    """Environment that gives every ngspice the .spiceinit of signoff's decks.
+
+    Under signoff SPICE_USERINIT_DIR already points at its .spiceinit. Outside
+    it, the same lines are written into the run folder.
+    """
+    variables = dict(os.environ)
+    if not variables.get("SPICE_USERINIT_DIR"):
+        with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+            handle.write(SPICEINIT)
+        variables["SPICE_USERINIT_DIR"] = folder
+    return variables
 
 
 class Simulator:
@@ -23,7 +46,7 @@ class Simulator:
     def __init__(self, deck, folder):
         self.log = open(os.path.join(folder, "ngspice.log"), "w")
         self.process = subprocess.Popen(
-            ["ngspice", "-i", "-n", deck], cwd=folder,
+            ["ngspice", "-i", deck], cwd=folder, env=environment(folder),
             stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
             text=True, bufsize=1)
         self.command("echo loaded")
