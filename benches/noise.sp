@@ -7,6 +7,7 @@
 
 .include ../cells/suivet.spice
 .include load.spice
+.include trim_pins.spice
 
 * KLU breaks .noise, so the sparse solver is forced
 .options sparse
@@ -18,19 +19,13 @@
 vsupply  vsrc  0  dc {vdd} ac 1
 rsupply  vsrc  vdd  10
 
-* code bits through 1 kohm
-vtrim0  pin0  0  dc {vdd*(floor(code/1)  - 2*floor(code/2))}
-vtrim1  pin1  0  dc {vdd*(floor(code/2)  - 2*floor(code/4))}
-vtrim2  pin2  0  dc {vdd*(floor(code/4)  - 2*floor(code/8))}
-vtrim3  pin3  0  dc {vdd*(floor(code/8)  - 2*floor(code/16))}
-vtrim4  pin4  0  dc {vdd*(floor(code/16) - 2*floor(code/32))}
-rtrim0  pin0  trim0  1k
-rtrim1  pin1  trim1  1k
-rtrim2  pin2  trim2  1k
-rtrim3  pin3  trim3  1k
-rtrim4  pin4  trim4  1k
+* trim code through 1 kohm
+xpins  trim0 trim1 trim2 trim3 trim4  suivet_trim_pins code={code}
 
 xdut  vdd 0 trim0 trim1 trim2 trim3 trim4 vref  suivet
+
+* live point of the bias source, a guess for the first iterations only
+.nodeset v(xdut.vbp)={vdd-1.0} v(xdut.vbn)=0.95 v(xdut.bias_loop)=1.07
 
 * output load held in the connect phase, 6 pF on vref
 xload  vref pconn pdis 0  suivet_load
@@ -38,6 +33,10 @@ vdis   pdis   0  dc 0
 vconn  pconn  0  dc {vdd}
 
 .control
+* vectors made before the first analysis live in the constant plot, so
+* every later plot sees them
+let wide_codes = vector(2)
+let wide_noises = vector(2)
 let codes = vector(32)
 let vrefs = vector(32)
 let currents = vector(32)
@@ -62,6 +61,18 @@ reset
 op
 noise v(vref) vsupply dec 20 0.1 10 1
 print all > noise_devices_31.txt
+
+* what one SAR sample sees, 0.1 Hz to 10 MHz, codes 16 and 31
+noise v(vref) vsupply dec 10 0.1 10meg
+let wide_codes[1] = 31
+let wide_noises[1] = onoise_total*1e6
+alterparam code = 16
+reset
+op
+noise v(vref) vsupply dec 10 0.1 10meg
+let wide_codes[0] = 16
+let wide_noises[0] = onoise_total*1e6
+print wide_codes wide_noises > noise_wideband.txt
 .endc
 
 .end

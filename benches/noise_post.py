@@ -54,6 +54,19 @@ def main():
         figure = worst(noises)
     except MeasureError as failure:
         sys.exit(f"noise_post: {failure}")
+    wideband = read_table(os.path.join(os.environ.get("SIGNOFF_DIR", "."), "noise_wideband.txt"),
+                          ["wide_codes", "wide_noises"], 2)
+    if [int(row[0]) for row in wideband] != [16, 31]:
+        sys.exit("noise_post: the wideband runs are not at codes 16 and 31")
+    print("wideband noise from 0.1 Hz to 10 MHz, .noise on the static circuit (an estimate)")
+    for code, noise in wideband:
+        print(f"vn_wideband_code{int(code)}_uvrms = {noise:.3f}")
+    try:
+        wide_worst = worst([row[1] for row in wideband])
+    except MeasureError as failure:
+        sys.exit(f"noise_post: {failure}")
+    print(f"vn_wideband_uvrms = {wide_worst:.3f}")
+
     print(f"worst_code = {int(rows[noises.index(figure)][0])}")
     print(f"vn_code31_uvrms = {rows[31][3]:.4f}")
     print(f"vn_uvrms = {figure:.4f}")

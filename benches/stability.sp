@@ -8,6 +8,7 @@
 
 .include ../cells/suivet.spice
 .include load.spice
+.include trim_pins.spice
 
 .param code=0
 
@@ -15,23 +16,17 @@
 vsupply  vsrc  0  dc {vdd}
 rsupply  vsrc  vdd  10
 
-* code bits through 1 kohm
-vtrim0  pin0  0  dc {vdd*(floor(code/1)  - 2*floor(code/2))}
-vtrim1  pin1  0  dc {vdd*(floor(code/2)  - 2*floor(code/4))}
-vtrim2  pin2  0  dc {vdd*(floor(code/4)  - 2*floor(code/8))}
-vtrim3  pin3  0  dc {vdd*(floor(code/8)  - 2*floor(code/16))}
-vtrim4  pin4  0  dc {vdd*(floor(code/16) - 2*floor(code/32))}
-rtrim0  pin0  trim0  1k
-rtrim1  pin1  trim1  1k
-rtrim2  pin2  trim2  1k
-rtrim3  pin3  trim3  1k
-rtrim4  pin4  trim4  1k
+* trim code through 1 kohm
+xpins  trim0 trim1 trim2 trim3 trim4  suivet_trim_pins code={code}
 
 * top-level wiring with the three loops opened
 xbias    vdd 0 vbp vbn bias_drive bias_sense ib_vth ib_adda ib_buf       suivet_bias
 xstartup vdd 0 vbn vbp                                                   suivet_startup
 xcore    vdd 0 ib_vth ib_adda trim0 trim1 trim2 trim3 trim4 core_fb vcore  suivet_core
 xbuffer  vdd 0 ib_buf vcore buffer_inn vref                              suivet_buffer
+
+* live point of the bias source, a guess for the first iterations only
+.nodeset v(vbp)={vdd-1.0} v(vbn)=0.95 v(bias_sense)=1.07 v(bias_drive)=1.07
 
 * probes
 vpbias    bias_sense  bias_drive  dc 0 ac 0

@@ -12,6 +12,8 @@ from suivet.measure import MeasureError, box_tc_ppm  # noqa: E402
 from suivet.spice import SpiceError  # noqa: E402
 from suivet.trim import TrimError, code_from_readings  # noqa: E402
 
+MIDSCALE = 16
+
 
 def main():
     try:
@@ -29,6 +31,7 @@ def main():
         hot = reference.vref(0, READ_HOT)
         print(f"code 0 readings: {cold:.6f} V at {READ_COLD:g} C, {hot:.6f} V at {READ_HOT:g} C")
         untrimmed = reference.sweep(0, BOX_TEMPERATURES)
+        midscale = reference.sweep(MIDSCALE, BOX_TEMPERATURES)
 
         code = code_from_readings(READ_COLD, cold, READ_HOT, hot)
         trimmed = reference.sweep(code, BOX_TEMPERATURES)
@@ -37,16 +40,19 @@ def main():
     finally:
         reference.close()
 
-    for temperature, before, after in zip(BOX_TEMPERATURES, untrimmed, trimmed):
-        print(f"{temperature:6.1f} C: code 0 {before:.6f} V, code {code} {after:.6f} V")
+    for temperature, before, middle, after in zip(BOX_TEMPERATURES, untrimmed, midscale, trimmed):
+        print(f"{temperature:6.1f} C: code 0 {before:.6f} V, code {MIDSCALE} {middle:.6f} V, "
+              f"code {code} {after:.6f} V")
     try:
         untrimmed_tc = box_tc_ppm(BOX_TEMPERATURES, untrimmed)
+        midscale_tc = box_tc_ppm(BOX_TEMPERATURES, midscale)
         trimmed_tc = box_tc_ppm(BOX_TEMPERATURES, trimmed)
     except MeasureError as failure:
         sys.exit(f"tc: {failure}")
     print(f"slope_code0_mv = {(hot - cold) * 1e3:.4f}")
     print(f"code = {code}")
     print(f"tc_untrimmed_ppm = {untrimmed_tc:.3f}")
+    print(f"tc_midscale_ppm = {midscale_tc:.3f}")
     print(f"tc_ppm = {trimmed_tc:.3f}")
 
 

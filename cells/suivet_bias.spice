@@ -9,12 +9,12 @@
 * ----------------------------------------------------------------------------
 * Every leg but the feedback diode is 400 um2, because the flicker noise of
 * XMP1 and XMP2 dominates the noise of the unit current.
-XMP1    loop_drive vbp        vdd     vdd sky130_fd_pr__pfet_01v8     W=40    L=10     nf=1 ad=11.6   as=11.6   pd=80.58  ps=80.58  $ core leg, 400 um2 for flicker noise
-XMP2    vbn        vbp        vdd     vdd sky130_fd_pr__pfet_01v8     W=40    L=10     nf=1 ad=11.6   as=11.6   pd=80.58  ps=80.58  $ core leg, matched to XMP1
-XMP3    vbp        vbp        vdd     vdd sky130_fd_pr__pfet_01v8     W=16    L=4      nf=1 ad=4.64   as=4.64   pd=32.58  ps=32.58  $ feedback diode, small to keep the vbp pole high
-XMP4    ib_vth     vbp        vdd     vdd sky130_fd_pr__pfet_01v8     W=40    L=10     nf=1 ad=11.6   as=11.6   pd=80.58  ps=80.58  $ output leg
-XMP5    ib_adda    vbp        vdd     vdd sky130_fd_pr__pfet_01v8     W=40    L=10     nf=1 ad=11.6   as=11.6   pd=80.58  ps=80.58  $ output leg
-XMP6    ib_buf     vbp        vdd     vdd sky130_fd_pr__pfet_01v8     W=40    L=10     nf=1 ad=11.6   as=11.6   pd=80.58  ps=80.58  $ output leg
+XMP1    loop_drive vbp        vdd     vdd sky130_fd_pr__pfet_01v8     W=40    L=10     nf=1 ad=11.6   as=11.6   pd=80.58  ps=80.58  $ 400 um2, its flicker noise sets that of I_B
+XMP2    vbn        vbp        vdd     vdd sky130_fd_pr__pfet_01v8     W=40    L=10     nf=1 ad=11.6   as=11.6   pd=80.58  ps=80.58  $ 400 um2, matched to XMP1
+XMP3    vbp        vbp        vdd     vdd sky130_fd_pr__pfet_01v8     W=16    L=4      nf=1 ad=4.64   as=4.64   pd=32.58  ps=32.58  $ 64 um2 only, keeps the vbp pole high
+XMP4    ib_vth     vbp        vdd     vdd sky130_fd_pr__pfet_01v8     W=40    L=10     nf=1 ad=11.6   as=11.6   pd=80.58  ps=80.58  $ 400 um2, its noise reaches VREF through ln I_B
+XMP5    ib_adda    vbp        vdd     vdd sky130_fd_pr__pfet_01v8     W=40    L=10     nf=1 ad=11.6   as=11.6   pd=80.58  ps=80.58  $ 400 um2, its noise reaches VREF through ln I_B
+XMP6    ib_buf     vbp        vdd     vdd sky130_fd_pr__pfet_01v8     W=40    L=10     nf=1 ad=11.6   as=11.6   pd=80.58  ps=80.58  $ 400 um2, its noise reaches VREF through ln I_B
 
 * ----------------------------------------------------------------------------
 * Core, weak-inversion pair of ratio 32 and triode self-cascode
@@ -23,52 +23,53 @@ XMP6    ib_buf     vbp        vdd     vdd sky130_fd_pr__pfet_01v8     W=40    L=
 * stack carries the difference of the pair's gate-source voltages (about
 * 120 mV). The inversion level of XMN3 and XMN2 (IC about 1) sets the
 * temperature law of I_B: W/L 0.3 gives about T^0.5.
-XMN3    loop_drive vbn        left    vss sky130_fd_pr__nfet_01v8     W=6     L=20     nf=1 ad=1.74   as=1.74   pd=12.58  ps=12.58  $ matched to XMN2, 120 um2
-XMW1    left       left       vss     vss sky130_fd_pr__nfet_01v8_lvt W=40    L=2      nf=1 ad=11.6   as=11.6   pd=80.58  ps=80.58  $ pair unit, IC about 0.05
-XMN2    vbn        vbn        right   vss sky130_fd_pr__nfet_01v8     W=6     L=20     nf=1 ad=1.74   as=1.74   pd=12.58  ps=12.58  $ self-cascode top
-XMNRa   right      vbn        triode  vss sky130_fd_pr__nfet_01v8     W=2     L=16.26  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ triode stack, sets I_B
-XMNRb   triode     vbn        ptat    vss sky130_fd_pr__nfet_01v8     W=2     L=16.26  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ triode stack
-XMW2_1  ptat       ptat       vss     vss sky130_fd_pr__nfet_01v8_lvt W=40    L=2      nf=1 ad=11.6   as=11.6   pd=80.58  ps=80.58  $ pair, 32 units
-XMW2_2  ptat       ptat       vss     vss sky130_fd_pr__nfet_01v8_lvt W=40    L=2      nf=1 ad=11.6   as=11.6   pd=80.58  ps=80.58  $ pair, 32 units
-XMW2_3  ptat       ptat       vss     vss sky130_fd_pr__nfet_01v8_lvt W=40    L=2      nf=1 ad=11.6   as=11.6   pd=80.58  ps=80.58  $ pair, 32 units
-XMW2_4  ptat       ptat       vss     vss sky130_fd_pr__nfet_01v8_lvt W=40    L=2      nf=1 ad=11.6   as=11.6   pd=80.58  ps=80.58  $ pair, 32 units
-XMW2_5  ptat       ptat       vss     vss sky130_fd_pr__nfet_01v8_lvt W=40    L=2      nf=1 ad=11.6   as=11.6   pd=80.58  ps=80.58  $ pair, 32 units
-XMW2_6  ptat       ptat       vss     vss sky130_fd_pr__nfet_01v8_lvt W=40    L=2      nf=1 ad=11.6   as=11.6   pd=80.58  ps=80.58  $ pair, 32 units
-XMW2_7  ptat       ptat       vss     vss sky130_fd_pr__nfet_01v8_lvt W=40    L=2      nf=1 ad=11.6   as=11.6   pd=80.58  ps=80.58  $ pair, 32 units
-XMW2_8  ptat       ptat       vss     vss sky130_fd_pr__nfet_01v8_lvt W=40    L=2      nf=1 ad=11.6   as=11.6   pd=80.58  ps=80.58  $ pair, 32 units
-XMW2_9  ptat       ptat       vss     vss sky130_fd_pr__nfet_01v8_lvt W=40    L=2      nf=1 ad=11.6   as=11.6   pd=80.58  ps=80.58  $ pair, 32 units
-XMW2_10 ptat       ptat       vss     vss sky130_fd_pr__nfet_01v8_lvt W=40    L=2      nf=1 ad=11.6   as=11.6   pd=80.58  ps=80.58  $ pair, 32 units
-XMW2_11 ptat       ptat       vss     vss sky130_fd_pr__nfet_01v8_lvt W=40    L=2      nf=1 ad=11.6   as=11.6   pd=80.58  ps=80.58  $ pair, 32 units
-XMW2_12 ptat       ptat       vss     vss sky130_fd_pr__nfet_01v8_lvt W=40    L=2      nf=1 ad=11.6   as=11.6   pd=80.58  ps=80.58  $ pair, 32 units
-XMW2_13 ptat       ptat       vss     vss sky130_fd_pr__nfet_01v8_lvt W=40    L=2      nf=1 ad=11.6   as=11.6   pd=80.58  ps=80.58  $ pair, 32 units
-XMW2_14 ptat       ptat       vss     vss sky130_fd_pr__nfet_01v8_lvt W=40    L=2      nf=1 ad=11.6   as=11.6   pd=80.58  ps=80.58  $ pair, 32 units
-XMW2_15 ptat       ptat       vss     vss sky130_fd_pr__nfet_01v8_lvt W=40    L=2      nf=1 ad=11.6   as=11.6   pd=80.58  ps=80.58  $ pair, 32 units
-XMW2_16 ptat       ptat       vss     vss sky130_fd_pr__nfet_01v8_lvt W=40    L=2      nf=1 ad=11.6   as=11.6   pd=80.58  ps=80.58  $ pair, 32 units
-XMW2_17 ptat       ptat       vss     vss sky130_fd_pr__nfet_01v8_lvt W=40    L=2      nf=1 ad=11.6   as=11.6   pd=80.58  ps=80.58  $ pair, 32 units
-XMW2_18 ptat       ptat       vss     vss sky130_fd_pr__nfet_01v8_lvt W=40    L=2      nf=1 ad=11.6   as=11.6   pd=80.58  ps=80.58  $ pair, 32 units
-XMW2_19 ptat       ptat       vss     vss sky130_fd_pr__nfet_01v8_lvt W=40    L=2      nf=1 ad=11.6   as=11.6   pd=80.58  ps=80.58  $ pair, 32 units
-XMW2_20 ptat       ptat       vss     vss sky130_fd_pr__nfet_01v8_lvt W=40    L=2      nf=1 ad=11.6   as=11.6   pd=80.58  ps=80.58  $ pair, 32 units
-XMW2_21 ptat       ptat       vss     vss sky130_fd_pr__nfet_01v8_lvt W=40    L=2      nf=1 ad=11.6   as=11.6   pd=80.58  ps=80.58  $ pair, 32 units
-XMW2_22 ptat       ptat       vss     vss sky130_fd_pr__nfet_01v8_lvt W=40    L=2      nf=1 ad=11.6   as=11.6   pd=80.58  ps=80.58  $ pair, 32 units
-XMW2_23 ptat       ptat       vss     vss sky130_fd_pr__nfet_01v8_lvt W=40    L=2      nf=1 ad=11.6   as=11.6   pd=80.58  ps=80.58  $ pair, 32 units
-XMW2_24 ptat       ptat       vss     vss sky130_fd_pr__nfet_01v8_lvt W=40    L=2      nf=1 ad=11.6   as=11.6   pd=80.58  ps=80.58  $ pair, 32 units
-XMW2_25 ptat       ptat       vss     vss sky130_fd_pr__nfet_01v8_lvt W=40    L=2      nf=1 ad=11.6   as=11.6   pd=80.58  ps=80.58  $ pair, 32 units
-XMW2_26 ptat       ptat       vss     vss sky130_fd_pr__nfet_01v8_lvt W=40    L=2      nf=1 ad=11.6   as=11.6   pd=80.58  ps=80.58  $ pair, 32 units
-XMW2_27 ptat       ptat       vss     vss sky130_fd_pr__nfet_01v8_lvt W=40    L=2      nf=1 ad=11.6   as=11.6   pd=80.58  ps=80.58  $ pair, 32 units
-XMW2_28 ptat       ptat       vss     vss sky130_fd_pr__nfet_01v8_lvt W=40    L=2      nf=1 ad=11.6   as=11.6   pd=80.58  ps=80.58  $ pair, 32 units
-XMW2_29 ptat       ptat       vss     vss sky130_fd_pr__nfet_01v8_lvt W=40    L=2      nf=1 ad=11.6   as=11.6   pd=80.58  ps=80.58  $ pair, 32 units
-XMW2_30 ptat       ptat       vss     vss sky130_fd_pr__nfet_01v8_lvt W=40    L=2      nf=1 ad=11.6   as=11.6   pd=80.58  ps=80.58  $ pair, 32 units
-XMW2_31 ptat       ptat       vss     vss sky130_fd_pr__nfet_01v8_lvt W=40    L=2      nf=1 ad=11.6   as=11.6   pd=80.58  ps=80.58  $ pair, 32 units
-XMW2_32 ptat       ptat       vss     vss sky130_fd_pr__nfet_01v8_lvt W=40    L=2      nf=1 ad=11.6   as=11.6   pd=80.58  ps=80.58  $ pair, 32 units
+XMN3    loop_drive vbn        left    vss sky130_fd_pr__nfet_01v8     W=6     L=20     nf=1 ad=1.74   as=1.74   pd=12.58  ps=12.58  $ 120 um2 for flicker, IC about 1 for the T^0.5 law
+XMW1    left       left       vss     vss sky130_fd_pr__nfet_01v8_lvt W=40    L=2      nf=1 ad=11.6   as=11.6   pd=80.58  ps=80.58  $ IC about 0.05, weak inversion for nU_T ln N
+XMN2    vbn        vbn        right   vss sky130_fd_pr__nfet_01v8     W=6     L=20     nf=1 ad=1.74   as=1.74   pd=12.58  ps=12.58  $ 120 um2, matched to XMN3
+XMNRa   right      vbn        triode  vss sky130_fd_pr__nfet_01v8     W=2     L=16.26  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ W/L 2/32.5 with XMNRb, sets I_B at 200 nA
+XMNRb   triode     vbn        ptat    vss sky130_fd_pr__nfet_01v8     W=2     L=16.26  nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ second half, no model above L 20
+XMW2_1  ptat       ptat       vss     vss sky130_fd_pr__nfet_01v8_lvt W=40    L=2      nf=1 ad=11.6   as=11.6   pd=80.58  ps=80.58  $ one of 32 units, ratio N of the pair
+XMW2_2  ptat       ptat       vss     vss sky130_fd_pr__nfet_01v8_lvt W=40    L=2      nf=1 ad=11.6   as=11.6   pd=80.58  ps=80.58  $ one of 32 units, ratio N of the pair
+XMW2_3  ptat       ptat       vss     vss sky130_fd_pr__nfet_01v8_lvt W=40    L=2      nf=1 ad=11.6   as=11.6   pd=80.58  ps=80.58  $ one of 32 units, ratio N of the pair
+XMW2_4  ptat       ptat       vss     vss sky130_fd_pr__nfet_01v8_lvt W=40    L=2      nf=1 ad=11.6   as=11.6   pd=80.58  ps=80.58  $ one of 32 units, ratio N of the pair
+XMW2_5  ptat       ptat       vss     vss sky130_fd_pr__nfet_01v8_lvt W=40    L=2      nf=1 ad=11.6   as=11.6   pd=80.58  ps=80.58  $ one of 32 units, ratio N of the pair
+XMW2_6  ptat       ptat       vss     vss sky130_fd_pr__nfet_01v8_lvt W=40    L=2      nf=1 ad=11.6   as=11.6   pd=80.58  ps=80.58  $ one of 32 units, ratio N of the pair
+XMW2_7  ptat       ptat       vss     vss sky130_fd_pr__nfet_01v8_lvt W=40    L=2      nf=1 ad=11.6   as=11.6   pd=80.58  ps=80.58  $ one of 32 units, ratio N of the pair
+XMW2_8  ptat       ptat       vss     vss sky130_fd_pr__nfet_01v8_lvt W=40    L=2      nf=1 ad=11.6   as=11.6   pd=80.58  ps=80.58  $ one of 32 units, ratio N of the pair
+XMW2_9  ptat       ptat       vss     vss sky130_fd_pr__nfet_01v8_lvt W=40    L=2      nf=1 ad=11.6   as=11.6   pd=80.58  ps=80.58  $ one of 32 units, ratio N of the pair
+XMW2_10 ptat       ptat       vss     vss sky130_fd_pr__nfet_01v8_lvt W=40    L=2      nf=1 ad=11.6   as=11.6   pd=80.58  ps=80.58  $ one of 32 units, ratio N of the pair
+XMW2_11 ptat       ptat       vss     vss sky130_fd_pr__nfet_01v8_lvt W=40    L=2      nf=1 ad=11.6   as=11.6   pd=80.58  ps=80.58  $ one of 32 units, ratio N of the pair
+XMW2_12 ptat       ptat       vss     vss sky130_fd_pr__nfet_01v8_lvt W=40    L=2      nf=1 ad=11.6   as=11.6   pd=80.58  ps=80.58  $ one of 32 units, ratio N of the pair
+XMW2_13 ptat       ptat       vss     vss sky130_fd_pr__nfet_01v8_lvt W=40    L=2      nf=1 ad=11.6   as=11.6   pd=80.58  ps=80.58  $ one of 32 units, ratio N of the pair
+XMW2_14 ptat       ptat       vss     vss sky130_fd_pr__nfet_01v8_lvt W=40    L=2      nf=1 ad=11.6   as=11.6   pd=80.58  ps=80.58  $ one of 32 units, ratio N of the pair
+XMW2_15 ptat       ptat       vss     vss sky130_fd_pr__nfet_01v8_lvt W=40    L=2      nf=1 ad=11.6   as=11.6   pd=80.58  ps=80.58  $ one of 32 units, ratio N of the pair
+XMW2_16 ptat       ptat       vss     vss sky130_fd_pr__nfet_01v8_lvt W=40    L=2      nf=1 ad=11.6   as=11.6   pd=80.58  ps=80.58  $ one of 32 units, ratio N of the pair
+XMW2_17 ptat       ptat       vss     vss sky130_fd_pr__nfet_01v8_lvt W=40    L=2      nf=1 ad=11.6   as=11.6   pd=80.58  ps=80.58  $ one of 32 units, ratio N of the pair
+XMW2_18 ptat       ptat       vss     vss sky130_fd_pr__nfet_01v8_lvt W=40    L=2      nf=1 ad=11.6   as=11.6   pd=80.58  ps=80.58  $ one of 32 units, ratio N of the pair
+XMW2_19 ptat       ptat       vss     vss sky130_fd_pr__nfet_01v8_lvt W=40    L=2      nf=1 ad=11.6   as=11.6   pd=80.58  ps=80.58  $ one of 32 units, ratio N of the pair
+XMW2_20 ptat       ptat       vss     vss sky130_fd_pr__nfet_01v8_lvt W=40    L=2      nf=1 ad=11.6   as=11.6   pd=80.58  ps=80.58  $ one of 32 units, ratio N of the pair
+XMW2_21 ptat       ptat       vss     vss sky130_fd_pr__nfet_01v8_lvt W=40    L=2      nf=1 ad=11.6   as=11.6   pd=80.58  ps=80.58  $ one of 32 units, ratio N of the pair
+XMW2_22 ptat       ptat       vss     vss sky130_fd_pr__nfet_01v8_lvt W=40    L=2      nf=1 ad=11.6   as=11.6   pd=80.58  ps=80.58  $ one of 32 units, ratio N of the pair
+XMW2_23 ptat       ptat       vss     vss sky130_fd_pr__nfet_01v8_lvt W=40    L=2      nf=1 ad=11.6   as=11.6   pd=80.58  ps=80.58  $ one of 32 units, ratio N of the pair
+XMW2_24 ptat       ptat       vss     vss sky130_fd_pr__nfet_01v8_lvt W=40    L=2      nf=1 ad=11.6   as=11.6   pd=80.58  ps=80.58  $ one of 32 units, ratio N of the pair
+XMW2_25 ptat       ptat       vss     vss sky130_fd_pr__nfet_01v8_lvt W=40    L=2      nf=1 ad=11.6   as=11.6   pd=80.58  ps=80.58  $ one of 32 units, ratio N of the pair
+XMW2_26 ptat       ptat       vss     vss sky130_fd_pr__nfet_01v8_lvt W=40    L=2      nf=1 ad=11.6   as=11.6   pd=80.58  ps=80.58  $ one of 32 units, ratio N of the pair
+XMW2_27 ptat       ptat       vss     vss sky130_fd_pr__nfet_01v8_lvt W=40    L=2      nf=1 ad=11.6   as=11.6   pd=80.58  ps=80.58  $ one of 32 units, ratio N of the pair
+XMW2_28 ptat       ptat       vss     vss sky130_fd_pr__nfet_01v8_lvt W=40    L=2      nf=1 ad=11.6   as=11.6   pd=80.58  ps=80.58  $ one of 32 units, ratio N of the pair
+XMW2_29 ptat       ptat       vss     vss sky130_fd_pr__nfet_01v8_lvt W=40    L=2      nf=1 ad=11.6   as=11.6   pd=80.58  ps=80.58  $ one of 32 units, ratio N of the pair
+XMW2_30 ptat       ptat       vss     vss sky130_fd_pr__nfet_01v8_lvt W=40    L=2      nf=1 ad=11.6   as=11.6   pd=80.58  ps=80.58  $ one of 32 units, ratio N of the pair
+XMW2_31 ptat       ptat       vss     vss sky130_fd_pr__nfet_01v8_lvt W=40    L=2      nf=1 ad=11.6   as=11.6   pd=80.58  ps=80.58  $ one of 32 units, ratio N of the pair
+XMW2_32 ptat       ptat       vss     vss sky130_fd_pr__nfet_01v8_lvt W=40    L=2      nf=1 ad=11.6   as=11.6   pd=80.58  ps=80.58  $ one of 32 units, ratio N of the pair
 
 * ----------------------------------------------------------------------------
 * Feedback clamp
 * ----------------------------------------------------------------------------
-* The clamp device is a long stack in strong inversion. Its gate settles near
-* vbn, so the drains of XMP1 and XMP2 sit within about 0.1 V of each other.
+* The clamp device is a long stack in strong inversion with its gate near
+* vbn. The drains of XMP1 and XMP2 differ by up to 0.26 V over the corners,
+* the most at 85 C.
 XMN0a   vbp        loop_sense clamp_a vss sky130_fd_pr__nfet_01v8     W=0.5   L=20     nf=1 ad=0.145  as=0.145  pd=1.58   ps=1.58   $ clamp stack, W/L 1/120 for VGS near vbn
-XMN0b   clamp_a    loop_sense clamp_b vss sky130_fd_pr__nfet_01v8     W=0.5   L=20     nf=1 ad=0.145  as=0.145  pd=1.58   ps=1.58   $ clamp stack
-XMN0c   clamp_b    loop_sense vss     vss sky130_fd_pr__nfet_01v8     W=0.5   L=20     nf=1 ad=0.145  as=0.145  pd=1.58   ps=1.58   $ clamp stack
+XMN0b   clamp_a    loop_sense clamp_b vss sky130_fd_pr__nfet_01v8     W=0.5   L=20     nf=1 ad=0.145  as=0.145  pd=1.58   ps=1.58   $ no model above L 20, so a stack of three
+XMN0c   clamp_b    loop_sense vss     vss sky130_fd_pr__nfet_01v8     W=0.5   L=20     nf=1 ad=0.145  as=0.145  pd=1.58   ps=1.58   $ no model above L 20, so a stack of three
 
 * ----------------------------------------------------------------------------
 * Compensation

@@ -33,8 +33,9 @@ XMS4   d      select4 bit4  vdd  sky130_fd_pr__pfet_01v8 W=16 L=0.5 nf=1 ad=4.64
 * ----------------------------------------------------------------------------
 * Fixed section, 8 units
 * ----------------------------------------------------------------------------
-* Unit W=1.5 L=15 at 6.25 nA. It is moderately inverted for matching and
-* keeps the diode drain above 0.45 V at the slow corner.
+* Unit W=1.5 L=15 at 6.25 nA, in weak inversion (gm/Id about 17 /V). The
+* long gate gives 22 um2 a unit for matching and keeps the diode drain above
+* 0.45 V at the slow corner.
 XMF01  fixed  g vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit
 XMF02  fixed  g vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit
 XMF03  fixed  g vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit

@@ -9,6 +9,7 @@ from suivet.spice import Simulator, SpiceError
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TOP = os.path.join(ROOT, "cells", "suivet.spice")
 LOAD = os.path.join(ROOT, "benches", "load.spice")
+PINS = os.path.join(ROOT, "benches", "trim_pins.spice")
 
 READ_COLD = 27.0
 READ_HOT = 85.0
@@ -21,18 +22,10 @@ STATIC_BENCH = """
 vsupply  vsrc  0  dc {vdd}
 rsupply  vsrc  vdd  10
 
-vtrim0  pin0  0  dc {vdd*(floor(code/1)  - 2*floor(code/2))}
-vtrim1  pin1  0  dc {vdd*(floor(code/2)  - 2*floor(code/4))}
-vtrim2  pin2  0  dc {vdd*(floor(code/4)  - 2*floor(code/8))}
-vtrim3  pin3  0  dc {vdd*(floor(code/8)  - 2*floor(code/16))}
-vtrim4  pin4  0  dc {vdd*(floor(code/16) - 2*floor(code/32))}
-rtrim0  pin0  trim0  1k
-rtrim1  pin1  trim1  1k
-rtrim2  pin2  trim2  1k
-rtrim3  pin3  trim3  1k
-rtrim4  pin4  trim4  1k
+xpins  trim0 trim1 trim2 trim3 trim4  suivet_trim_pins code={code}
 
 xdut  vdd 0 trim0 trim1 trim2 trim3 trim4 vref  suivet
+.nodeset v(xdut.vbp)={vdd-1.0} v(xdut.vbn)=0.95 v(xdut.bias_loop)=1.07
 
 xload  vref pconn pdis 0  suivet_load
 vdis   pdis   0  dc 0
@@ -43,7 +36,7 @@ vconn  pconn  0  dc {vdd}
 def write_deck(path, includes, options="reltol=1e-5"):
     lines = ["* Suivet static reference, VREF against code and temperature"]
     lines += [f".include {name}" for name in includes]
-    lines += [f".include {TOP}", f".include {LOAD}", f".options {options}", STATIC_BENCH, ".end"]
+    lines += [f".include {TOP}", f".include {LOAD}", f".include {PINS}", f".options {options}", STATIC_BENCH, ".end"]
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")
 
