@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STAMP   := build/.requirements
 
-.PHONY: all main test pytest signoff trim-table blocks plots clean
+.PHONY: all main test pytest signoff trim-table blocks plots crossings clean
 
 all: main
 
@@ -44,6 +44,19 @@ signoff: $(STAMP)
 # simulated table of the trim function, tt schematic
 trim-table: $(STAMP)
 	$(PYTHON) tools/make_trim_table.py
+
+# every bench once at each crossing, outside CI; figures in build/crossings
+CROSSINGS := ss_cold_low ff_hot_low ss_hot_low ff_cold_high ff_passives_high ss_passives_low
+
+crossings: $(STAMP)
+	@mkdir -p build/crossings; status=0; \
+	for corner in $(CROSSINGS); do \
+	  echo "== crossing $$corner"; \
+	  $(SIGNOFF) sim benches/crossings.toml powerup psrr noise stability tc \
+	    --corner $$corner --samples 0 --out build/crossings/$$corner \
+	    > build/crossings/$$corner.log 2>&1 || { status=1; echo "== $$corner failed"; }; \
+	  grep -E "^(powerup|psrr|noise|stability|tc) $$corner:|^row " build/crossings/$$corner.log; \
+	done; exit $$status
 
 # README curves, tt schematic
 plots: $(STAMP)
