@@ -5,6 +5,7 @@
 import importlib.util
 import math
 import os
+import shutil
 
 import pytest
 
@@ -63,3 +64,31 @@ def test_noise_shares_refuse_empty(tmp_path):
     empty.write_text("onoise_total = 2.6e-05\n")
     with pytest.raises(SystemExit):
         noise_post.contributions(str(empty))
+
+
+def noise_run(folder, monkeypatch, capsys, wideband):
+    shutil.copy(os.path.join(CASES, "noise_codes_good.txt"), folder / "noise_codes.txt")
+    shutil.copy(os.path.join(CASES, "noise_devices_known.txt"), folder / "noise_devices_31.txt")
+    if wideband is not None:
+        (folder / "noise_wideband.txt").write_text(wideband)
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    noise_post.main()
+    printed = [line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line]
+    return {name: float(value) for name, value in printed}
+
+
+@pytest.mark.parametrize("first, second", [(300.0, 350.0), (350.0, 300.0)])
+def test_wideband_noise_worst_code(tmp_path, monkeypatch, capsys, first, second):
+    text = open(os.path.join(CASES, "noise_wideband_good.txt")).read()
+    text = text.replace("3.000000e+02", "FIRST").replace("3.500000e+02", "SECOND")
+    text = text.replace("FIRST", f"{first:e}").replace("SECOND", f"{second:e}")
+    figures = noise_run(tmp_path, monkeypatch, capsys, text)
+    assert figures["vn_wideband_code16_uvrms"] == pytest.approx(first)
+    assert figures["vn_wideband_code31_uvrms"] == pytest.approx(second)
+    assert figures["vn_wideband_uvrms"] == pytest.approx(350.0)
+
+
+@pytest.mark.parametrize("wideband", [None, "Index   wide_codes      wide_noises\n0\t16\t3e2\n"])
+def test_wideband_noise_missing_or_short_fails(tmp_path, monkeypatch, capsys, wideband):
+    with pytest.raises(SystemExit):
+        noise_run(tmp_path, monkeypatch, capsys, wideband)
