@@ -3,11 +3,12 @@
 # ============================================================================
 
 PYTHON  ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STAMP   := build/.requirements
 
-.PHONY: all main test pytest signoff trim-table blocks plots clean
+.PHONY: all main test pytest signoff trim-table blocks plots layout layout-plot clean
 
 all: main
 
@@ -25,7 +26,7 @@ pytest: $(STAMP)
 	$(PYTHON) -m pytest -q -rx tests
 
 # every configuration; SIGNOFF OPEN passes, FAIL and ERROR stop the build
-signoff: $(STAMP)
+signoff: $(STAMP) layout
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  echo "== $(SIGNOFF) run $$config"; \
@@ -58,6 +59,18 @@ blocks:
 	  ngspice -b benches/blocks/$$bench.sp > build/blocks/$$bench.log 2>&1 || exit 1; \
 	  grep -E "^[a-z0-9_]+ = " build/blocks/$$bench.log; \
 	done
+
+# drawn core, Magic batch run on the kit's device generators
+layout:
+	@mkdir -p build/layout
+	@rm -f build/layout/suivet_core.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	  layout/suivet_core.tcl > build/layout/suivet_core.log 2>&1
+	@test -s build/layout/suivet_core.gds || { tail -n 20 build/layout/suivet_core.log; exit 1; }
+
+# README picture of the drawn core
+layout-plot: layout
+	$(KLAYOUT_PYTHON) tools/plot_layout.py
 
 clean:
 	rm -rf build
