@@ -75,11 +75,4 @@ XML11 out    mir_g  vdd  vdd  sky130_fd_pr__pfet_01v8     W=3  L=4  nf=1 ad=0.87
 XML12 out    mir_g  vdd  vdd  sky130_fd_pr__pfet_01v8     W=3  L=4  nf=1 ad=0.87  as=0.87  pd=6.58  ps=6.58  $ load, as XML1
 XCC   out    mir_d  sky130_fd_pr__cap_mim_m3_1 W=28 L=28 $ Miller capacitor, 1.6 pF for 60 degrees at code 0
 
-* ----------------------------------------------------------------------------
-* Wire loads (estimates)
-* ----------------------------------------------------------------------------
-Cw_cs   cs     vss  10f $ estimated wire load
-Cw_out  out    vss  10f $ estimated wire load
-Cw_ib   ib     vss   5f $ estimated wire load
-
 .ends suivet_adda

@@ -95,10 +95,4 @@ XM4A14 bit4   g vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=15 nf=1 ad=0.435 as=0.43
 XM4A15 bit4   g vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit
 XM4A16 bit4   g vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ unit
 
-* ----------------------------------------------------------------------------
-* Wire loads (estimates)
-* ----------------------------------------------------------------------------
-Cw_g  g  vss  20f $ estimated wire load, gate line across the arrays
-Cw_d  d  vss  20f $ estimated wire load, drain line across the arrays
-
 .ends suivet_trim

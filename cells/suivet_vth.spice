@@ -27,10 +27,4 @@ XMP4  mid    pb    vdd   vdd  sky130_fd_pr__pfet_01v8 W=10 L=10 nf=1 ad=2.9  as=
 XMN4  vth    vth   mid   vss  sky130_fd_pr__nfet_01v8 W=10 L=10 nf=1 ad=2.9  as=2.9  pd=20.58 ps=20.58 $ saturated, 100 um2 for flicker
 XMN5  mid    vth   vss   vss  sky130_fd_pr__nfet_01v8 W=10 L=10 nf=1 ad=2.9  as=2.9  pd=20.58 ps=20.58 $ triode, equal to the upper device
 
-* ----------------------------------------------------------------------------
-* Wire loads (estimates)
-* ----------------------------------------------------------------------------
-Cw_vth  vth  vss  10f $ estimated wire load, route to the pair
-Cw_pb   pb   vss   5f $ estimated wire load
-
 .ends suivet_vth

@@ -205,3 +205,76 @@ and fast corners. The reference started every time, with a start-up error
 under 1e-6 %. VREF was 0.8434 V (slow) and 0.8393 V (fast) at code 0, and
 0.7453 V and 0.7044 V at code 31. The supply current at the fast corner
 reached 7.4 uA; the specification bounds it at tt only.
+
+5. Core layout
+==============
+
+The core (suivet_vth, suivet_adda and suivet_trim) is drawn as one flat cell
+by layout/suivet_core.tcl, a Magic batch script that places the kit's device
+generators and wires them with straight runs of its own. `make layout` writes
+build/layout/suivet_core.gds. Each size is generated once, with no guard ring
+of its own, and placed again by getcell. Devices stand in rows with their
+gates across the row. Every terminal rises on metal 1 to a horizontal metal 2
+track of its net above the row, and the tracks run out to a field of vertical
+metal 3 spines at the left or right edge. Nets used on both sides cross over
+the top on metal 4, and the ports are labelled on metal 2 above them. Each
+group sits inside its own tap ring, tied to vdd or vss at every row.
+
+The groups are placed as listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Group
+     - Devices
+     - Arrangement
+   * - Trim mirror
+     - 55 pfet_01v8 units W 1.5 L 15 (16 reference, 8 fixed, 1, 2, 4, 8
+       and 16 switched)
+     - 5 × 11 units, every set point-symmetric about the bit 0 unit at the
+       centre, inside a ring of 36 dummies with gates on vdd
+   * - Amplifier bias
+     - 13 nfet_01v8 units W 5 L 10 (4 diode, 7 tail, 2 mirror reference)
+     - one row, symmetric about a tail unit at the centre, a dummy at each end
+   * - Asymmetric pair
+     - XMA as two halves of W 88 L 2, XMF between them
+     - common centroid about cs, a dummy at each end
+   * - Second stage
+     - 12 load units, XMC, the MIM capacitor
+     - load row and XMC beside the pair, the capacitor apart with both plates
+       brought out on metal 4 and no metal 3 under it
+   * - Trim logic
+     - 5 inverters, XMSF, XMS0 to XMS4 and XMSD
+     - a strip at the left edge, next to the spine field
+   * - Extractor
+     - XMN1 to XMN5, XMP1 to XMP4
+     - the self-cascode pair side by side, the feeds in the order mid, pb,
+       vth, mid
+
+The layout passes DRC (the kit's KLayout deck and Magic's full rules) and LVS
+in `signoff run signoff/suivet_core.toml --only drc,lvs`, which gives an area
+(suivet_core.area_um2) of 44 336 um², 215 um × 206 um. That is twice the
+estimate of 150 um × 145 um. The width is set by the bias row (181 um) and the
+spine fields, and every row of the trim array carries up to seven tracks.
+
+5.1 Latch-up distance in the trim array
+---------------------------------------
+
+With a tap ring around each group only, Magic reported 120 errors of LU.3
+(p-diffusion more than 15 um from an n-tap) in the inner units of the trim
+array. A tap line now crosses every group above each row of devices.
+
+5.2 Metal 3 area of a lone via
+------------------------------
+
+In a trial of the via stacks, a lone via2 with a 0.48 um metal 3 pad covered
+0.23 um² and failed met3.6 (0.24 um² at least). The metal 3 pad of every via2
+is 0.52 um square.
+
+5.3 Wire loads in the drawn cells
+---------------------------------
+
+LVS refused the estimated wire-load capacitors of suivet_vth, suivet_adda and
+suivet_trim as ideal elements that cannot be drawn. They were removed from
+those cells, since the extraction gives the wiring capacitance.

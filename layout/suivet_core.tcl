@@ -241,8 +241,9 @@ proc tap_spine {side net y} {
 # Rows and groups
 # ----------------------------------------------------------------------------
 
-# Devices stand side by side, gates across the row. Source and drain jog
-# outward and every terminal rises on metal 1 to the track of its net.
+# Devices stand side by side, gates across the row, and every terminal rises
+# on metal 1 to the track of its net. The generator's gate contact passes
+# 0.05 um from the source and drain strips, so those jog outward first.
 set gap 1.9
 set pitch 0.7
 
@@ -413,12 +414,22 @@ proc group_nets {name} {
     return $nets
 }
 
+# Nets missing from net_order follow it, in name order.
+proc order {a b} {
+    global net_order
+    set ia [lsearch $net_order $a]
+    set ib [lsearch $net_order $b]
+    if {$ia < 0} { set ia 1000 }
+    if {$ib < 0} { set ib 1000 }
+    return [expr {$ia != $ib ? $ia - $ib : [string compare $a $b]}]
+}
+
 set used [dict create left {} right {}]
 dict for {name group} $groups {
     dict lappend used [lindex $group 1] {*}[group_nets $name]
 }
 foreach side {left right} {
-    set $side [lmap net $net_order { expr {$net in [dict get $used $side] ? $net : [continue]} }]
+    set $side [lsort -unique -command order [dict get $used $side]]
 }
 
 set spine   [dict create]

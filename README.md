@@ -50,6 +50,10 @@ The three loops (bias, amplifier, follower) have their margins at codes 0 and 31
 | asymmetric amplifier | 64.2° | 67.8° |
 | follower | 74.9° | 70.6° |
 
+The core (suivet_vth, suivet_adda and suivet_trim) is drawn by a Magic script on the kit's device generators. It passes DRC and LVS in `signoff run signoff/suivet_core.toml --only drc,lvs` and measures 215 um × 206 um (44 336 um²). The picture below is made by `make layout-plot` (tools/plot_layout.py).
+
+![Core layout](doc/layout.png)
+
 ## 3. Ports
 
 The pins of the top cell, suivet, are listed below in netlist order.
@@ -81,7 +85,7 @@ Two commands do all the set-up on a fresh machine. The first runs the main job, 
     make
     make test
 
-`make trim-table` simulates the trim table (suivet/trim_table.py, a generated file) again after a change to the circuit, and `make blocks` runs the block testbenches in benches/blocks at tt with ideal neighbours. CI runs `.ci/run`, which installs what it uses and calls `make test`.
+`make layout` draws the core into build/layout/suivet_core.gds, and `make test` draws it before sign-off. `make trim-table` simulates the trim table (suivet/trim_table.py, a generated file) again after a change to the circuit, and `make blocks` runs the block testbenches in benches/blocks at tt with ideal neighbours. CI runs `.ci/run`, which installs what it uses and calls `make test`.
 
 ## 5. Tools
 
