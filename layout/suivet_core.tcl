@@ -454,8 +454,8 @@ foreach {left_stack right_stack} $bands {
 }
 
 # Nets of both fields cross over the top on metal 4.
-foreach net $net_order {
-    if {$net ni $left || $net ni $right} continue
+foreach net $left {
+    if {$net ni $right} continue
     set width [expr {$net in {vdd vss} ? 2.0 : 0.6}]
     set y [expr {$y + $width / 2.0}]
     set xl [dict get $spine left $net]
