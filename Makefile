@@ -50,10 +50,10 @@ plots: $(STAMP)
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements-plots.txt
 	$(PYTHON) tools/plot_curves.py
 
-# block testbenches at tt, ideal neighbours, outside sign-off
+# block testbenches with ideal neighbours, outside sign-off
 blocks:
 	@mkdir -p build/blocks
-	@for bench in bias core buffer; do \
+	@for bench in bias core buffer vth; do \
 	  echo "== benches/blocks/$$bench.sp"; \
 	  ngspice -b benches/blocks/$$bench.sp > build/blocks/$$bench.log 2>&1 || exit 1; \
 	  grep -E "^[a-z0-9_]+ = " build/blocks/$$bench.log; \

@@ -1,5 +1,5 @@
 * ============================================================================
-* suivet_vth.spice       Threshold extractor on a ratioed self-cascode
+* suivet_vth.spice       Threshold extractor on a strong-inversion self-cascode
 * ============================================================================
 
 .subckt suivet_vth vdd vss ib vth
@@ -7,25 +7,36 @@
 * ----------------------------------------------------------------------------
 * Input mirror
 * ----------------------------------------------------------------------------
-XMN1  ib     ib    vss   vss  sky130_fd_pr__nfet_01v8 W=5  L=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ input diode, 100 nA each
-XMN2  ib     ib    vss   vss  sky130_fd_pr__nfet_01v8 W=5  L=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ input diode, 100 nA each
-XMN3  pb     ib    vss   vss  sky130_fd_pr__nfet_01v8 W=5  L=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ half of the input, 100 um2 for flicker
+XMN1  ib     ib    vss   vss  sky130_fd_pr__nfet_01v8 W=20 L=20 nf=1 ad=5.8  as=5.8  pd=40.58 ps=40.58 $ IC 0.4 to 0.5 at 100 nA, 400 um2 since its noise reaches vth through ln I
+XMN2  ib     ib    vss   vss  sky130_fd_pr__nfet_01v8 W=20 L=20 nf=1 ad=5.8  as=5.8  pd=40.58 ps=40.58 $ matched to XMN1
+XMN3  pb     ib    vss   vss  sky130_fd_pr__nfet_01v8 W=20 L=20 nf=1 ad=5.8  as=5.8  pd=40.58 ps=40.58 $ matched to XMN1
 
 * ----------------------------------------------------------------------------
-* PMOS feeds, 1 : 2
+* PMOS feeds, 1 : 1 : 2
 * ----------------------------------------------------------------------------
-XMP1  pb     pb    vdd   vdd  sky130_fd_pr__pfet_01v8 W=10 L=10 nf=1 ad=2.9  as=2.9  pd=20.58 ps=20.58 $ diode, 100 um2 for flicker, W/L 1 for headroom at the slow corner
-XMP2  vth    pb    vdd   vdd  sky130_fd_pr__pfet_01v8 W=10 L=10 nf=1 ad=2.9  as=2.9  pd=20.58 ps=20.58 $ feed of the upper device
-XMP3  mid    pb    vdd   vdd  sky130_fd_pr__pfet_01v8 W=10 L=10 nf=1 ad=2.9  as=2.9  pd=20.58 ps=20.58 $ midpoint feed, first of two
-XMP4  mid    pb    vdd   vdd  sky130_fd_pr__pfet_01v8 W=10 L=10 nf=1 ad=2.9  as=2.9  pd=20.58 ps=20.58 $ midpoint feed, second of two
+XMP1  pb     pb    vdd   vdd  sky130_fd_pr__pfet_01v8 W=20 L=20 nf=1 ad=5.8  as=5.8  pd=40.58 ps=40.58 $ IC 1.3 to 1.5, 400 um2 for flicker, W/L 1 keeps pb at 0.49 V when slow
+XMP2  vth    pb    vdd   vdd  sky130_fd_pr__pfet_01v8 W=20 L=20 nf=1 ad=5.8  as=5.8  pd=40.58 ps=40.58 $ matched to XMP1
+XMP3  mid    pb    vdd   vdd  sky130_fd_pr__pfet_01v8 W=20 L=20 nf=1 ad=5.8  as=5.8  pd=40.58 ps=40.58 $ matched to XMP1
+XMP4  mid    pb    vdd   vdd  sky130_fd_pr__pfet_01v8 W=20 L=20 nf=1 ad=5.8  as=5.8  pd=40.58 ps=40.58 $ matched to XMP1
 
 * ----------------------------------------------------------------------------
-* Self-cascode
+* Self-cascode, upper stack
 * ----------------------------------------------------------------------------
-* The lower device carries three times the upper current, so it stays in
-* triode and the gate sits a fixed inversion level above threshold.
-XMN4  vth    vth   mid   vss  sky130_fd_pr__nfet_01v8 W=10 L=10 nf=1 ad=2.9  as=2.9  pd=20.58 ps=20.58 $ saturated, 100 um2 for flicker
-XMN5  mid    vth   vss   vss  sky130_fd_pr__nfet_01v8 W=10 L=10 nf=1 ad=2.9  as=2.9  pd=20.58 ps=20.58 $ triode, equal to the upper device
+* Each device is a stack of four units, since the kit has no nfet_01v8 model
+* above L = 20 um. The lower stack carries three times the upper current, so
+* it stays in triode and vth sits twice the upper overdrive above threshold.
+XMU1  vth    vth   up1   vss  sky130_fd_pr__nfet_01v8 W=1.5 L=20 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ W/L 1/53 a stack, IC 10.9 to 11.0 at 88 to 114 nA
+XMU2  up1    vth   up2   vss  sky130_fd_pr__nfet_01v8 W=1.5 L=20 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ unit of XMU1
+XMU3  up2    vth   up3   vss  sky130_fd_pr__nfet_01v8 W=1.5 L=20 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ unit of XMU1
+XMU4  up3    vth   mid   vss  sky130_fd_pr__nfet_01v8 W=1.5 L=20 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ unit of XMU1
+
+* ----------------------------------------------------------------------------
+* Self-cascode, lower stack
+* ----------------------------------------------------------------------------
+XML1  mid    vth   low1  vss  sky130_fd_pr__nfet_01v8 W=1.5 L=20 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ unit of XMU1, 120 um2 a stack for flicker
+XML2  low1   vth   low2  vss  sky130_fd_pr__nfet_01v8 W=1.5 L=20 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ unit of XMU1
+XML3  low2   vth   low3  vss  sky130_fd_pr__nfet_01v8 W=1.5 L=20 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ unit of XMU1
+XML4  low3   vth   vss   vss  sky130_fd_pr__nfet_01v8 W=1.5 L=20 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ unit of XMU1
 
 * ----------------------------------------------------------------------------
 * Wire loads (estimates)

@@ -205,3 +205,205 @@ and fast corners. The reference started every time, with a start-up error
 under 1e-6 %. VREF was 0.8434 V (slow) and 0.8393 V (fast) at code 0, and
 0.7453 V and 0.7044 V at code 31. The supply current at the fast corner
 reached 7.4 uA; the specification bounds it at tt only.
+
+5. Extractor in strong inversion
+================================
+
+The threshold extractor now runs in strong inversion, as block 3 of the
+specification requires. It keeps the ratioed self-cascode of section 1.6, and
+each of its two devices is a stack of four nfet_01v8 units of W 1.5 L 20
+(W/L 1/53 a stack), fed 1 : 1 : 2 at 100 nA a unit by PMOS feeds of
+400 um². Its output sits 0.97 to 1.06 V above vss, so the asymmetric pair is
+reversed. The vth device is narrow and moderately inverted, the fb device wide
+and weakly inverted, and out settles 0.24 to 0.34 V below vth. The common source
+then sits at VREF less the gate-source voltage of the fb device, whatever the
+extractor does, so the headroom of the vth device is set by the fb device and
+by mir_d. The fb device is short (L 0.5) because its threshold then lies about
+70 mV above that of the long vth device, which lifts VREF by as much. The
+common-source device of the second stage is lengthened to hold mir_d at 0.72
+to 0.78 V.
+
+Every figure below comes from the schematic with estimated wire loads. A
+figure of the whole reference comes from
+`signoff sim signoff/suivet.toml BENCH --corner CORNER --samples 0`, with no
+mismatch. Inversion coefficients, the headroom of the block and the bias
+sensitivity come from benches/blocks/vth.sp, whose bias is an ideal µT²
+current of 200 nA at 27 °C at every corner.
+
+5.1 Inversion coefficient
+-------------------------
+
+The inversion coefficient of a stack is read on a replica unit, saturated, at
+the stack's gate and source voltage, from its gm/Id through the EKV
+interpolation with n = 1 + gmbs/gm. A unit read inside the stack overstates
+it, because the units below the top one run in triode (IC 22 read on the
+bottom unit of a W 2 stack whose replica gives 7.6).
+
+5.2 Attempt 1: stacks of W 2 L 20
+---------------------------------
+
+Stacks of four W 2 L 20 units, a vth device of W 3 L 12, an fb device of
+W 33 L 0.5 and the second stage unchanged gave VREF 0.767 V, noise
+40.4 uVrms, PSRR 35.7 to 42.1 dB over codes 0, 16 and 31 and a core phase
+margin of 59.4° at code 31, all at tt. The upper stack reached only IC 7.6
+at every corner (lower stack 36 to 41 forward). At the fast corner the vth
+device missed its headroom by 46 mV at code 0 (ideal bias), because the
+common source rose to 0.49 V while mir_d fell to 0.57 V. Widening the fb
+device to W 60 centred the trim (box optimum at code 16.2, 14.3 ppm/°C,
+code-0 slope 10.6 mV at tt) and lowered VREF to 0.747 V. The tc bench was not
+run on this attempt.
+
+The units were narrowed to W 1.5, which gives IC 11 and lifts vth by 70 mV,
+the vth device was made W 1.5 L 20 (IC 3.3 to 4.3) to take up the larger
+difference, the fb device was widened to W 80 to centre the trim again, and
+the common-source device went from W 2 L 4 to W 1 L 12, which raises mir_d
+by 0.12 to 0.16 V.
+
+5.3 Attempt 2: stacks of W 1.5 L 20
+-----------------------------------
+
+Every row held at tt, slow and fast. The worst noise was 48.3 uVrms (fast,
+code 31), inside 50 but over the aim of 42, and the amplifier loop had 57.8°
+to 58.3° at code 31, under the aim of 60°. The other figures are those of
+section 5.5, which differ from this attempt only in the Miller capacitor.
+
+5.4 Attempt 3: vth device as a stack of two
+-------------------------------------------
+
+The vth device was drawn as two W 3 L 20 units in series, four times the
+area at the same W/L, to cut its flicker noise. The worst noise fell to 43.1
+(tt), 40.8 (slow) and 46.8 uVrms (fast), but the amplifier's margin at
+code 31 fell to 52.1°, 51.7° and 52.3°, and a Miller capacitor of
+36 um × 36 um brought it back only to 56.3° at tt. The single W 1.5 L 20
+device of attempt 2 was kept, and the Miller capacitor was grown from
+28 um × 28 um to 32 um × 32 um (2.1 pF), which gives 60.2° at code 31 at tt.
+
+5.5 Result
+----------
+
+The figures of the circuit as it stands are listed below. Codes are the trim
+codes, and the headroom margin is mir_d − cs − (VDSsat + 50 mV) of the vth
+device, in the whole reference at its own bias.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - IC, upper stack (block)
+     - 11.0
+     - 10.9
+     - 11.0
+   * - IC, lower stack, forward (block)
+     - 54
+     - 52
+     - 57
+   * - IC, vth device / fb device at code 16 (block)
+     - 4.0 / 0.17
+     - 4.3 / 0.19
+     - 3.6 / 0.16
+   * - vth (block)
+     - 1.009 V
+     - 0.987 V
+     - 1.041 V
+   * - VREF at code 16 (powerup)
+     - 0.7290 V
+     - 0.7418 V
+     - 0.7188 V
+   * - Slope 27 to 85 °C at code 0 (tc)
+     - 14.36 mV
+     - 14.44 mV
+     - 13.80 mV
+   * - Trimmed box TC, −20 to 85 °C (tc), code
+     - 20.9 ppm/°C, 16
+     - 21.4 ppm/°C, 16
+     - 24.7 ppm/°C, 15
+   * - Box TC at code 0 (tc)
+     - 274 ppm/°C
+     - 271 ppm/°C
+     - 270 ppm/°C
+   * - Noise 0.1 to 10 Hz, worst code (noise)
+     - 44.2 uVrms, 31
+     - 41.4 uVrms, 0
+     - 48.3 uVrms, 31
+   * - PSRR at 100 Hz, codes 0 / 16 / 31
+     - 33.6 / 35.2 / 39.7 dB
+     - 34.2 / 35.9 / 40.6 dB
+     - 33.3 / 35.1 / 40.1 dB
+   * - Amplifier phase margin, codes 0 / 31
+     - 70.2° / 60.2°
+     - 71.2° / 59.8°
+     - 69.2° / 60.5°
+   * - Headroom margin, codes 0 / 31
+     - 174 / 193 mV
+     - 276 / 297 mV
+     - 55 / 71 mV
+   * - Tail VDS − (VDSsat + 50 mV), codes 0 / 31
+     - 342 / 249 mV
+     - 287 / 207 mV
+     - 410 / 301 mV
+   * - fb device current at code 31, share of code 16 (block)
+     - 49 %
+     - 50 %
+     - 48 %
+   * - Supply current at code 16 (powerup)
+     - 6.22 uA
+     - 5.26 uA
+     - 7.35 uA
+
+The PSRR at codes 0 and 31 comes from copies of the psrr deck with other trim
+pins, run outside the committed bench. The bias loop keeps 66.8° to 69.8°
+and the follower 61.0° to 89.5°. The extractor draws 0.62 uA at
+tt with its 200 nA input, against its 1.0 uA line. The trim table (`make
+trim-table`) puts the box optimum at code 16.0 with a slope of 1.58 mV and
+20.7 ppm/°C, and the slope falls from 14.37 mV at code 0 to −9.35 mV at
+code 31 with every step, so a higher code still lowers the PTAT term. The
+residual curvature is now under its 25 ppm/°C line (section 1.9). The
+mismatch samples of the tc bench have not been run on this circuit.
+
+5.6 Noise
+---------
+
+The bias source sets most of the noise. A 1 % step of both bias currents moves
+VREF at code 16 by 0.19 V (tt), 0.16 V (slow) and 0.23 V (fast) per unit of
+ln I_B (block), because the overdrive of a strongly inverted device grows as
+the square root of its current. The shares at code 31 are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Block
+     - tt
+     - slow
+     - fast
+   * - suivet_bias
+     - 32.4 uVrms
+     - 30.9 uVrms
+     - 35.2 uVrms
+   * - suivet_adda
+     - 23.1 uVrms
+     - 20.9 uVrms
+     - 25.4 uVrms
+   * - suivet_vth
+     - 16.0 uVrms
+     - 14.2 uVrms
+     - 17.9 uVrms
+   * - suivet_buffer
+     - 9.9 uVrms
+     - 9.5 uVrms
+     - 10.5 uVrms
+   * - suivet_trim
+     - 4.1 uVrms
+     - 3.8 uVrms
+     - 4.5 uVrms
+
+Sizing the pair for less sensitivity does not help. A vth device of W 1 L 20
+with an fb device of W 20 lowers the sensitivity only from 0.19 to 0.18 V at
+tt (block circuit, ideal bias) while its own noise grows. The largest devices
+left are in suivet_bias, the core mirror legs XMP1 and XMP2, XMN3 and the pair
+unit XMW1, with 13 to 20 uVrms each at fast, so the aim of 42 uVrms needs a
+quieter bias source.

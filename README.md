@@ -37,7 +37,7 @@ The table below gives each row of the specification at the typical corner (tt, 1
 | Phase margin, every loop, codes 0 and 31 (phase_margin) | ≥ 50° | 64.2° | 62.8°, fast | schematic | met |
 | Model against transistors (model_agreement) | ≤ 1 mV | | | model | not built, pending |
 
-The noise is an estimate from .noise on the static circuit in the connect phase, since ngspice has no periodic noise analysis. It is the worst over all 32 codes, which is code 31 at every corner; there the amplifier gives 19.7 uVrms, the bias 12.1, the follower 9.9, the extractor 6.5 and the trim mirror 3.8 (tt). The TC rows trim every corner and sample with the trim function before the box is taken. At code 0 the box TC lies between 199 and 223 ppm/°C and the 27 to 85 °C slope between 12.3 and 12.9 mV over the 60 samples, and the trim picks codes 16 and 17. VREF against temperature at five codes and the power-up transient at code 16 are shown below, both from the tt schematic (made by `make plots`, tools/plot_curves.py). The short spikes after start are the 1 pF sampling capacitor being connected every 10 us.
+The extractor has since moved to strong inversion (Suivet design notes, section 5), and this table waits for the next whole sign-off run. The noise is an estimate from .noise on the static circuit in the connect phase, since ngspice has no periodic noise analysis. It is the worst over all 32 codes, which is code 31 at every corner; there the amplifier gives 19.7 uVrms, the bias 12.1, the follower 9.9, the extractor 6.5 and the trim mirror 3.8 (tt). The TC rows trim every corner and sample with the trim function before the box is taken. At code 0 the box TC lies between 199 and 223 ppm/°C and the 27 to 85 °C slope between 12.3 and 12.9 mV over the 60 samples, and the trim picks codes 16 and 17. VREF against temperature at five codes and the power-up transient at code 16 are shown below, both from the tt schematic (made by `make plots`, tools/plot_curves.py). The short spikes after start are the 1 pF sampling capacitor being connected every 10 us.
 
 ![VREF against temperature](doc/vref_temperature.png)
 ![Power-up](doc/powerup.png)
@@ -81,7 +81,7 @@ Two commands do all the set-up on a fresh machine. The first runs the main job, 
     make
     make test
 
-`make trim-table` simulates the trim table (suivet/trim_table.py, a generated file) again after a change to the circuit, and `make blocks` runs the block testbenches in benches/blocks at tt with ideal neighbours. CI runs `.ci/run`, which installs what it uses and calls `make test`.
+`make trim-table` simulates the trim table (suivet/trim_table.py, a generated file) again after a change to the circuit, and `make blocks` runs the block testbenches in benches/blocks with ideal neighbours, at tt and, for the extractor, also at the slow and fast corners. CI runs `.ci/run`, which installs what it uses and calls `make test`.
 
 ## 5. Tools
 
