@@ -361,8 +361,11 @@ tt with its 200 nA input, against its 1.0 uA line. The trim table (`make
 trim-table`) puts the box optimum at code 16.0 with a slope of 1.58 mV and
 20.7 ppm/°C, and the slope falls from 14.37 mV at code 0 to −9.35 mV at
 code 31 with every step, so a higher code still lowers the PTAT term. The
-residual curvature is now under its 25 ppm/°C line (section 1.9). The
-mismatch samples of the tc bench have not been run on this circuit.
+residual curvature is now under its 25 ppm/°C line (section 1.9). With 20
+fixed-seed mismatch samples at each corner (`--samples 20`), the tc bench
+gives 17.7 to 26.5 ppm/°C after trim, codes 15 and 16, and code-0 slopes of
+13.4 to 14.6 mV. The trim covers code-0 slopes from 1.6 to 25.3 mV, so the
+spread has more than 10 mV to spare at each end.
 
 5.6 Noise
 ---------
@@ -407,3 +410,15 @@ tt (block circuit, ideal bias) while its own noise grows. The largest devices
 left are in suivet_bias, the core mirror legs XMP1 and XMP2, XMN3 and the pair
 unit XMW1, with 13 to 20 uVrms each at fast, so the aim of 42 uVrms needs a
 quieter bias source.
+
+5.7 Crossing at low supply
+--------------------------
+
+The fast corner at 1.62 V (ff, 85 °C) was run once outside CI, since it
+combines the hot corner, where the vth device has the least headroom, with
+the low supply. VREF was 0.7125 V at code 16, the worst noise 47.3 uVrms
+(code 31), PSRR 33.2, 34.8 and 38.7 dB at codes 0, 16 and 31, the smallest
+phase margin 59.1° and the headroom margin 62 and 78 mV at codes 0 and 31.
+The runs with the passives opposite the transistors were not repeated,
+because the decks do not take the capacitor corner as a parameter.
+
