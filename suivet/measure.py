@@ -1,5 +1,5 @@
 # ============================================================================
-# measure.py             Box TC, phase margin and start-up error
+# measure.py             Box TC, phase margin, start-up and overshoot
 # ============================================================================
 
 import numpy as np
@@ -122,6 +122,14 @@ def startup_error_pct(times, values, check_time, final_time):
         raise MeasureError("the final value is zero")
     early = value_at(times, values, check_time)
     return float(abs(early - final) / abs(final) * 100.0)
+
+
+def overshoot_pct(values, final):
+    """Peak of a record above its own final value, in % of that value."""
+    values = _finite_array("values", values)
+    if not np.isfinite(final) or final <= 0:
+        raise MeasureError("the final value is not a positive number")
+    return float((values.max() - final) / final * 100.0)
 
 
 def worst(values, higher_is_worse=True):

@@ -1,0 +1,39 @@
+* Suivet start from a low-current state of the bias source, whole circuit
+* ============================================================================
+* lowstart.sp            Recovery from a held low bias current
+* ============================================================================
+* The supply is on from the start. The initial operating point holds the
+* clamp gate of the bias core at 0.65 V, where I_B is 3 to 10 % of its
+* nominal value, and the transient then lets it go.
+
+.include ../cells/suivet.spice
+.include load.spice
+
+.ic v(xdut.bias_loop)=0.58
+
+vsupply  vsrc  0  dc {vdd}
+rsupply  vsrc  vdd  10
+
+* code 16 through 1 kohm from the fuse register levels
+rtrim0  trim0  0    1k
+rtrim1  trim1  0    1k
+rtrim2  trim2  0    1k
+rtrim3  trim3  0    1k
+rtrim4  trim4  vdd  1k
+
+xdut  vdd 0 trim0 trim1 trim2 trim3 trim4 vref  suivet
+
+* output load, non-overlapping 100 kHz phases with 2 ns edges
+xload  vref pconn pdis 0  suivet_load
+vdis   pdis   0  pulse(0 {vdd} 0.1u 2n 2n 4.796u 10u)
+vconn  pconn  0  pulse(0 {vdd} 5.1u 2n 2n 4.796u 10u)
+
+.control
+save v(vref) i(vsupply) v(xdut.bias_loop)
+tran 20n 600u 0 50n
+let idd_start_ua = -i(vsupply)[0]*1e6
+print idd_start_ua
+wrdata lowstart.txt v(vref) i(vsupply)
+.endc
+
+.end
