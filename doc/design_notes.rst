@@ -205,3 +205,232 @@ and fast corners. The reference started every time, with a start-up error
 under 1e-6 %. VREF was 0.8434 V (slow) and 0.8393 V (fast) at code 0, and
 0.7453 V and 0.7044 V at code 31. The supply current at the fast corner
 reached 7.4 uA; the specification bounds it at tt only.
+
+5. Start-up and power-up order
+==============================
+
+The start-up cell, suivet_startup, has three parts. A current comparator
+holds a proportional kick on vbp until the bias current passes about half
+its nominal value. A fast kick moves vbp during the supply ramp. A hold on
+the amplifier's output, vcore, keeps it low until the bias and vth are up and
+then lets it climb at a limited rate into its own loop. The cell gained the
+port vcore for the hold, placed between suivet_core and the follower's input
+at the top level.
+
+Its ports are listed below in netlist order.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Port
+     - Function
+   * - vdd, vss
+     - supply
+   * - vbn, vbp
+     - gate lines of the bias source; vbp is pulled down by the kicks
+   * - vcore
+     - amplifier output, held below a rising ceiling during power-up
+
+5.1 Operation
+-------------
+
+A pfet_01v8 copy of the bias current (W 5 L 10, 0.15 to 0.17 of an output
+leg) pulls the node sense up against a replica of the XMN3 and XMW1 leg of
+the bias core (W 1.5 L 20 on vbn over an nfet_01v8_lvt diode W 10 L 2). That
+leg carries the full bias current only at the live point and less below it,
+0.48 of it at 1 % and 0.74 at half, at every corner. sense therefore stays
+high until the bias current passes a fixed fraction of its nominal value,
+whatever the supply and temperature. sense drives a stack of four nfet_01v8
+W 0.5 L 20 on vbp, which draws at most about the bias current and eases off
+as sense falls, so the kick regulates the current near the threshold while
+the clamp gate of the bias core charges. A pfet fed from vbp (XSD) pulls
+sense up in the zero-current state, where the copy and the replica both
+carry nothing.
+
+The fast kick (XSBP, XSBN, XSF) drives an nfet_01v8 W 1 L 1 on vbp only while
+vbp sits a threshold above vbn, that is below a few nA. It moves the 17 pF of
+gate capacitance on vbp within the supply ramp, so the follower is biased
+before its unbiased output stage can pull VREF up with the supply.
+
+The hold capacitor of node hold rises with the supply and is discharged from
+vbn, so hold falls some 10 to 20 us after the bias is up. While hold is high,
+XSR ties ramp to vss and an nfet_01v8_lvt diode (W 10 L 0.5) from vcore to
+ramp keeps vcore at most 0.3 to 0.5 V above vss. Then the amplifier's load
+current charges 60 pF of pfet_01v8 MOS capacitance on ramp through the diode,
+and vcore climbs at about 7 mV/us until the loop takes over. Some 150 us
+later the node late falls, and XSU lifts ramp to about vdd − VT, so the
+diode stays reverse biased and a supply dip cannot pull vcore down through
+the capacitors on ramp.
+
+5.2 Results
+-----------
+
+Every figure below comes from the schematic with estimated wire loads, from
+`signoff sim signoff/suivet.toml BENCH --corner CORNER --samples 0` at
+tt, slow and fast, or, for codes 0 and 31, from a copy of the powerup deck
+with the trim resistors moved, run outside CI at the same corners. The
+release thresholds come from the bias cell alone with its loop opened and its
+clamp gate swept, with the start-up's copy and replica beside it.
+
+The start-up's own figures are listed first.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - Nominal bias current, output leg (nA)
+     - 196
+     - 165
+     - 227
+   * - Release threshold against nominal bias current
+     - 0.43
+     - 0.61
+     - 0.31
+   * - Copy against replica current at the live point
+     - 0.73
+     - 0.83
+     - 0.66
+   * - Static current once released, 390 to 400 us (nA)
+     - 32.9
+     - 29.8
+     - 36.8
+   * - Bias-loop phase margin (degrees)
+     - 64.1
+     - 66.1
+     - 63.4
+
+The lowstart testbench holds the clamp gate of the bias core (bias_loop) at
+0.58 V in its initial operating point, which leaves the bias current at about
+1 to 4 % of its nominal value, and then lets it go with the supply on. Its error
+at 200 us for the first start-up, which sensed vbn and released at about
+0.53 V, and for the current-sensing one is listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - VREF error at 200 us from the low-current state (%)
+     - tt
+     - slow
+     - fast
+   * - First start-up (vbn sense)
+     - 1.0e-3
+     - 26.5
+     - 3.0e-8
+   * - Current-sensing start-up
+     - 1.8e-5
+     - 3.6e-5
+     - 1.1e-5
+
+The power-up peak of VREF above its own final value is listed below. The
+first circuit reached +57 % at tt, code 16, in a copy of the powerup deck.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Overshoot, % (peak, V)
+     - Code 0
+     - Code 16
+     - Code 31
+   * - tt
+     - 11.7 (0.936)
+     - 8.0 (0.839)
+     - 9.3 (0.791)
+   * - slow
+     - 25.8 (1.061)
+     - 15.8 (0.916)
+     - 10.3 (0.822)
+   * - fast
+     - 7.3 (0.900)
+     - 6.1 (0.815)
+     - 7.7 (0.759)
+
+The start-up error at 200 us of the power-up testbench stays under 1.2e-5 %
+at every corner and code of the table. The row of 10 % holds at the fast
+corner only. At ss, 1.62 V and −5 °C the operating point of the static
+reference (suivet.circuit.StaticReference on write_schematic_deck) is the
+live one at all 32 codes, both with each code's point taken directly and
+after a point at −20 °C as in the tc testbench, with VREF from 0.8446 V at
+code 0 to 0.7421 V at code 31 and a supply current of 5.37 to 5.40 uA.
+
+5.3 Replica too narrow
+----------------------
+
+The replica was first drawn as 1/6 of XMN3 and XMW1 (W 1 L 20 and W 6.67 L 2).
+Narrow-width effects leave such a device with 0.13 to 0.15 of the full leg's
+current instead of 0.17, so the copy stayed above the replica at the live
+point at every corner (1.03 to 1.36 of it), sense never fell, and the kick
+held the source above its live point. The replica is now W 1.5, sized from
+the simulated ratio, which gives 0.66 to 0.83 at the live point.
+
+5.4 Kick that latched
+---------------------
+
+A kick of nfet_01v8 W 1 L 1 on sense pulled vbp so far down that the mirror
+legs left saturation and the copy outran the replica. The circuit latched
+with sense high and drew about 1 mA at tt. The held kick is now a stack that
+draws at most about the bias current.
+
+5.5 Kick after the ramp that collapsed the source
+-------------------------------------------------
+
+A stronger held kick (a single W 0.5 L 20 on sense, or a 2-stack driven rail
+to rail through inverters) drove the bias current well above its live value
+once the supply ramp had ended. XMN3 then pulled the clamp gate down, and when
+the kick stopped the source fell into a low-current state. Falling, vbn lags
+the current on its 2.8 pF of gate capacitance, so the replica reads high and
+sense stays low: at tt the supply current was 66 nA after 1 ms. The held kick
+stays a proportional 4-stack, and the strong kick acts only during the supply
+ramp, when the MIM capacitor of the clamp gate lifts it with the supply.
+
+5.6 Follower pulled up before the bias
+--------------------------------------
+
+With only the 4-stack kick, vbp took about 20 us to fall, and the unbiased
+follower pulled VREF up to 0.99 V with the supply (+27 % at tt). The fast
+kick of section 5.1 biases the follower within the ramp, and VREF then
+stays under 0.49 V until the hold releases.
+
+5.7 Model bin at the slow corner
+--------------------------------
+
+nfet_01v8 W 0.42 L 20 has a negative Pclm in the slow-corner bin at −20 °C.
+In a direct ngspice run it stops on a fatal parameter check; inside the
+powerup deck it made the initial operating point fail. Every W 0.42 L 20
+nfet of the cell is W 0.5 instead.
+
+5.8 Timing capacitors depleted near vdd
+---------------------------------------
+
+The timing nodes hold and late are lifted with the supply by pfet_01v8
+capacitors to vdd, which are depleted while the node sits within a threshold
+of vdd. late, discharged from vbn through a 6-stack, fell to 0.15 V in 50 us
+instead of the intended 200 us. late is now discharged by a 1/5 copy of the
+replica diode's current (about 6 nA), and drives XSU through a long
+inverter, so it acts only once it has fallen below the inverter's trip
+point, some 120 to 150 us after the start at tt.
+
+5.9 Overshoot of the ordered release
+------------------------------------
+
+While the output is held below its target, the amplifier's first stage is
+saturated and mir_d sits on the common source (0.22 to 0.25 V at the
+crossing). When vcore passes the target, mir_d must rise to the gate voltage
+of XMC (0.61 to 0.65 V) through the 1.6 pF Miller capacitor, from the trim
+mirror's current less that of the vth device. That takes 6 us at tt, code 16,
+and 14 us at slow, code 0, where the mirror carries only its 8 fixed units.
+The ceiling goes on climbing meanwhile, so the overshoot grows about as the
+square root of the climb rate. The climb rate is the load current over the
+ramp capacitance: 20, 40 and 60 pF gave 15.7, 10.2 and 7.9 % at tt, code 16,
+and 100 pF gave 10.3 % at slow, code 16. At slow, code 0, the 60 pF behind the
+diode also lets the amplifier and the follower ring at about 1.2 MHz during
+the recovery, which adds about 0.1 V at VREF. A single climb rate slow enough
+for slow, code 0, misses the 200 us start-up row, so the 10 % row stays unmet
+at tt (code 0) and at slow. The planned fix is a climb that slows near the
+target, which needs a level that tracks VREF across corners and codes.
