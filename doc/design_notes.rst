@@ -357,7 +357,8 @@ corner only. At ss, 1.62 V and −5 °C the operating point of the static
 reference (suivet.circuit.StaticReference on write_schematic_deck) is the
 live one at all 32 codes, both with each code's point taken directly and
 after a point at −20 °C as in the tc testbench, with VREF from 0.8446 V at
-code 0 to 0.7421 V at code 31 and a supply current of 5.37 to 5.40 uA.
+code 0 to 0.7421 V at code 31 and a supply current of 5.37 to 5.42 uA. The
+same operating point is live at codes 0, 16 and 31 at tt, slow and fast.
 
 5.3 Replica too narrow
 ----------------------

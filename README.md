@@ -94,6 +94,7 @@ The CPU time of each bench at tt, from `signoff sim signoff/suivet.toml BENCH --
 | Bench | CPU time at tt |
 |---|---|
 | powerup (1 ms transient) | 31 s |
+| lowstart (600 us transient) | 18 s |
 | psrr | 2.3 s |
 | noise (32 codes) | 23 s |
 | stability (3 loops, 2 codes) | 6.5 s |
