@@ -360,6 +360,10 @@ after a point at −20 °C as in the tc testbench, with VREF from 0.8446 V at
 code 0 to 0.7421 V at code 31 and a supply current of 5.37 to 5.42 uA. The
 same operating point is live at codes 0, 16 and 31 at tt, slow and fast.
 
+At two crossings, run once with `--at vdd=...` outside CI at code 16, the
+lowstart error at 200 us was 1.1e-5 % (fast at 1.62 V) and 3.1e-5 % (slow at
+1.98 V), and the power-up overshoot 6.4 % and 19.7 %.
+
 5.3 Replica too narrow
 ----------------------
 
