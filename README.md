@@ -70,7 +70,7 @@ The cells and their ports follow.
 | Cell | Ports |
 |---|---|
 | suivet_bias | vdd vss vbp vbn loop_drive loop_sense ib_vth ib_adda ib_buf |
-| suivet_startup | vdd vss vbn vbp |
+| suivet_startup | vdd vss vbn vbp vcore |
 | suivet_vth | vdd vss ib vth |
 | suivet_adda | vdd vss ib vth fb out mir_g mir_d |
 | suivet_trim | vdd vss g d trim0 trim1 trim2 trim3 trim4 |
@@ -98,6 +98,7 @@ The CPU time of each bench at tt, from `signoff sim signoff/suivet.toml BENCH --
 | Bench | CPU time at tt |
 |---|---|
 | powerup (1 ms transient) | 31 s |
+| lowstart (600 us transient) | 18 s |
 | psrr | 2.3 s |
 | noise (32 codes) | 23 s |
 | stability (3 loops, 2 codes) | 6.5 s |
