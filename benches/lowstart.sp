@@ -8,18 +8,15 @@
 
 .include ../cells/suivet.spice
 .include load.spice
+.include trim_pins.spice
 
 .ic v(xdut.bias_loop)=0.58
 
 vsupply  vsrc  0  dc {vdd}
 rsupply  vsrc  vdd  10
 
-* code 16 through 1 kohm from the fuse register levels
-rtrim0  trim0  0    1k
-rtrim1  trim1  0    1k
-rtrim2  trim2  0    1k
-rtrim3  trim3  0    1k
-rtrim4  trim4  vdd  1k
+* mid-scale code through 1 kohm
+xpins  trim0 trim1 trim2 trim3 trim4  suivet_trim_pins code=16
 
 xdut  vdd 0 trim0 trim1 trim2 trim3 trim4 vref  suivet
 

@@ -76,6 +76,7 @@ XML9  out    mir_g  vdd  vdd  sky130_fd_pr__pfet_01v8     W=3  L=4  nf=1 ad=0.87
 XML10 out    mir_g  vdd  vdd  sky130_fd_pr__pfet_01v8     W=3  L=4  nf=1 ad=0.87  as=0.87  pd=6.58  ps=6.58  $ matched to XML1
 XML11 out    mir_g  vdd  vdd  sky130_fd_pr__pfet_01v8     W=3  L=4  nf=1 ad=0.87  as=0.87  pd=6.58  ps=6.58  $ matched to XML1
 XML12 out    mir_g  vdd  vdd  sky130_fd_pr__pfet_01v8     W=3  L=4  nf=1 ad=0.87  as=0.87  pd=6.58  ps=6.58  $ matched to XML1
-XCC   out    mir_d  sky130_fd_pr__cap_mim_m3_1 W=32 L=32 $ 2.1 pF for 60 degrees at code 31
+XCC1  out    mir_d  sky130_fd_pr__cap_mim_m3_1 W=30 L=17 $ 2.1 pF with XCC2 for 60 degrees at code 31; the kit draws 30 um at most
+XCC2  out    mir_d  sky130_fd_pr__cap_mim_m3_1 W=30 L=17 $ second half of the Miller capacitor
 
 .ends suivet_adda

@@ -57,14 +57,14 @@ set trim_legend {
 # Asymmetric pair
 # ----------------------------------------------------------------------------
 
-# The vth device is split in two halves about the fb device, so both share
+# The fb device is split in two halves about the vth device, so both share
 # their centroid at cs.
 set pair {
-    {nfet_01v8_lvt 88 2  vss vss vss}
-    {nfet_01v8_lvt 88 2  cs  vth mir_d}
-    {nfet_01v8_lvt 3  12 cs  fb  vdd}
-    {nfet_01v8_lvt 88 2  cs  vth mir_d}
-    {nfet_01v8_lvt 88 2  vss vss vss}
+    {nfet_01v8_lvt 40  0.5 vss vss vss}
+    {nfet_01v8_lvt 40  0.5 cs  fb  vdd}
+    {nfet_01v8_lvt 1.5 20  cs  vth mir_d}
+    {nfet_01v8_lvt 40  0.5 cs  fb  vdd}
+    {nfet_01v8_lvt 40  0.5 vss vss vss}
 }
 
 # ----------------------------------------------------------------------------
@@ -72,10 +72,10 @@ set pair {
 # ----------------------------------------------------------------------------
 
 set stage_n {
-    {nfet_01v8 2 4 vss mir_d vcore}
+    {nfet_01v8 1 12 vss mir_d vcore}
 }
 set stage_p [lrepeat 12 {pfet_01v8 3 4 vdd mir_g vcore}]
-set miller {w 28 l 28 top vcore bottom mir_d}
+set miller {w 30 l 17 top vcore bottom mir_d}
 
 # ----------------------------------------------------------------------------
 # Trim logic strip
@@ -107,20 +107,29 @@ set logic_p {
 # Extractor
 # ----------------------------------------------------------------------------
 
-# Input units, then the self-cascode pair side by side; the feeds to mid
-# take the ends of their row.
-set vth_n {
-    {nfet_01v8 5  20 vss ib_vth ib_vth}
-    {nfet_01v8 5  20 vss ib_vth pb}
-    {nfet_01v8 5  20 vss ib_vth ib_vth}
-    {nfet_01v8 10 10 vss vth    mid}
-    {nfet_01v8 10 10 mid vth    vth}
+# The upper (U) and lower (L) stacks of the self-cascode interleave as
+# ULLU over LUUL, with a dummy at each end; the input units take a row of
+# their own. The feeds to mid take the ends of their row.
+set vth_map {DULLUD DLUULD}
+set vth_legend {
+    U {nfet_01v8 1.5 20 up}
+    L {nfet_01v8 1.5 20 low}
+    D {nfet_01v8 1.5 20 vss vss vss}
+}
+set vth_units {
+    up  {{up1 vth vth} {up2 vth up1} {up3 vth up2} {mid vth up3}}
+    low {{low1 vth mid} {low2 vth low1} {low3 vth low2} {vss vth low3}}
+}
+set vth_inputs {
+    {nfet_01v8 20 20 vss ib_vth ib_vth}
+    {nfet_01v8 20 20 vss ib_vth pb}
+    {nfet_01v8 20 20 vss ib_vth ib_vth}
 }
 set vth_p {
-    {pfet_01v8 10 10 vdd pb     mid}
-    {pfet_01v8 10 10 vdd pb     pb}
-    {pfet_01v8 10 10 vdd pb     vth}
-    {pfet_01v8 10 10 vdd pb     mid}
+    {pfet_01v8 20 20 vdd pb     mid}
+    {pfet_01v8 20 20 vdd pb     pb}
+    {pfet_01v8 20 20 vdd pb     vth}
+    {pfet_01v8 20 20 vdd pb     mid}
 }
 
 # ----------------------------------------------------------------------------
@@ -140,6 +149,29 @@ proc mapped {map legend} {
     return $rows
 }
 
+# Units of each stack are handed out in map order, top of the stack first.
+proc stacked {map legend units} {
+    set next [dict create up 0 low 0]
+    set rows {}
+    foreach line $map {
+        set devices {}
+        foreach letter [split $line ""] {
+            set device [dict get $legend $letter]
+            if {[llength $device] == 4} {
+                set stack [lindex $device 3]
+                set index [dict get $next $stack]
+                dict incr next $stack
+                set device [list {*}[lrange $device 0 2] {*}[lindex [dict get $units $stack] $index]]
+            }
+            lappend devices $device
+        }
+        lappend rows $devices
+    }
+    return $rows
+}
+
+set vth_n [list {*}[stacked $vth_map $vth_legend $vth_units] $vth_inputs]
+
 set groups [dict create \
     bias    [list n left  [mapped [list $bias_map] $bias_legend]] \
     trim    [list p left  [mapped $trim_map $trim_legend]] \
@@ -148,18 +180,19 @@ set groups [dict create \
     logic_p [list p left  [list $logic_p]] \
     stage_n [list n right [list $stage_n]] \
     stage_p [list p right [list $stage_p]] \
-    miller  [list cap right $miller] \
-    vth_n   [list n left  [list $vth_n]] \
+    miller_a [list cap right $miller] \
+    miller_b [list cap right $miller] \
+    vth_n   [list n left  $vth_n] \
     vth_p   [list p right [list $vth_p]]]
 
 set bands {
     {bias}            {}
     {trim}            {pair}
-    {logic_n logic_p} {stage_n stage_p miller}
+    {logic_n logic_p} {stage_n stage_p miller_a miller_b}
     {vth_n}           {vth_p}
 }
 
-set net_order {vdd vss ib_adda ib_vth cs mir_g mir_d vth fb vcore pb mid head fixed
+set net_order {vdd vss ib_adda ib_vth cs mir_g mir_d vth fb vcore pb mid up1 up2 up3 low1 low2 low3 head fixed
                bit0 bit1 bit2 bit3 bit4 select0 select1 select2 select3 select4
                trim0 trim1 trim2 trim3 trim4}
 set ports {vdd vss ib_vth ib_adda trim0 trim1 trim2 trim3 trim4 fb vcore}
