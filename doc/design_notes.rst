@@ -688,25 +688,43 @@ The groups are placed as listed below.
      - 13 nfet_01v8 units W 5 L 10 (4 diode, 7 tail, 2 mirror reference)
      - one row, symmetric about a tail unit at the centre, a dummy at each end
    * - Asymmetric pair
-     - XMA as two halves of W 88 L 2, XMF between them
+     - XMF as two halves of W 40 L 0.5, XMA (W 1.5 L 20) between them
      - common centroid about cs, a dummy at each end
    * - Second stage
-     - 12 load units, XMC, the MIM capacitor
-     - load row and XMC beside the pair, the capacitor apart with both plates
-       brought out on metal 4 and no metal 3 under it
+     - 12 load units, XMC, the Miller capacitor as two MIM halves
+     - two rows of six loads and XMC above the pair, the capacitors apart
+       with both plates brought out on metal 4 and no metal 3 under them
    * - Trim logic
      - 5 inverters, XMSF, XMS0 to XMS4 and XMSD
      - a strip at the left edge, next to the spine field
    * - Extractor
-     - XMN1 to XMN5, XMP1 to XMP4
-     - the self-cascode pair side by side, the feeds in the order mid, pb,
-       vth, mid
+     - the upper and lower stacks (XMU1 to XMU4, XML1 to XML4), the input
+       units XMN1 to XMN3, the feeds XMP1 to XMP4
+     - the stacks interleaved as ULLU over LUUL, the input units in a row
+       of their own, the feeds in the order mid, pb, vth, mid
 
 The layout passes DRC (the kit's KLayout deck and Magic's full rules) and LVS
 in `signoff run signoff/suivet_core.toml --only drc,lvs`, which gives an area
-(suivet_core.area_um2) of 44 336 um², 215 um × 206 um. That is twice the
+(suivet_core.area_um2) of 53 179 um², 239 um × 222 um. That is 2.4 times the
 estimate of 150 um × 145 um. The width is set by the bias row (181 um) and the
 spine fields, and every row of the trim array carries up to seven tracks.
+
+7.4 Miller capacitor beyond the generator
+-----------------------------------------
+
+The Miller capacitor of the reversed pair was sized as one 32 um × 32 um MIM
+device in the schematic, but the kit's generator draws at most 30 um a side
+and clipped it, and LVS lost mir_d. It is now two devices of W 30 L 17 in the
+schematic and in the layout.
+
+7.5 Floor plan with the strong-inversion extractor
+--------------------------------------------------
+
+With the new extractor the first floor plan grew to 67 724 um², because every
+band was as tall as its taller stack and as wide as its two widest groups.
+The second stage and the Miller capacitors now stand beside the trim array
+above the pair, the loads in two rows of six, and the extractor's stacks in
+two rows of four without dummies. The area fell to 53 179 um².
 
 7.1 Latch-up distance in the trim array
 ---------------------------------------

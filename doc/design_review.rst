@@ -2,8 +2,8 @@
 Suivet design review
 =====================================
 
-1. Findings
-===========
+1. Review of the plan
+=====================
 
 The plan of the reference was broken by working concrete cases through it
 (headroom, range, stability and start-up at the worst corner, budgets and CI
@@ -105,21 +105,173 @@ signoff/pending.
        operating point and stability are run at codes 0 and 31.
      - stability bench at codes 0 and 31; core testbench (48 % at code 31
        at tt); noise bench operating points at every code and corner
+
+
+2. Review of the first circuit
+==============================
+
+The first whole circuit (schematic with estimated wire loads) was reviewed by
+reading its netlists and benches and by simulating it at tt, the slow and fast
+corners and four crossings. The findings below were each shown by a run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 9 27 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Shown by
    * - 11
-     - The required amplifier is a differential difference amplifier with two
-       input pairs. The design has one asymmetric pair (vth against fb), whose
-       mirror only moves current between its two sides. No row checks the
-       structure.
-     - serious
-     - Still open. The single asymmetric pair follows the amplifier of
+     - The amplifier has one asymmetric pair, not two input pairs of a
+       differential difference amplifier.
+     - wrong for this design
+     - No change. The asymmetric differential difference amplifier of
        "Resistorless low-power temperature-stable voltage reference",
-       section III-C, where the pair alone both makes ΔVGS and adds it to the
-       threshold. A second, symmetric pair comparing vth with fb cannot carry a
-       0.2 V offset. A two-pair structure changes the amplifier, trim law,
-       table, noise budget, layout and model together, and waits for a
-       decision on what the specification's block 4 requires.
-     - not yet; listed in signoff/pending
+       section III-C, is one asymmetric pair whose input difference is forced
+       to the PTAT term, its two currents set by a tail and by the mirror
+       whose gain is trimmed (section IV). suivet_adda is that structure on an
+       nfet_01v8_lvt pair. A second, symmetric pair has no function there and
+       adds noise and offset.
+     - this table
    * - 12
+     - The start-up sensed vbn and released at 0.53 to 0.55 V against a live
+       vbn of 0.85 to 1.08 V, so a state between about 0.4 % and 100 % of the
+       nominal current was never kicked. Held at 1 to 4 % of its current, the
+       first circuit recovered to 1 % only after 200 us at the slow corner
+       (26.5 % error at 200 us).
+     - serious
+     - The start-up senses I_B through a mirrored leg against a replica of
+       the core leg, and kicks until I_B passes 0.31 to 0.61 of its nominal
+       value. The operating-point benches give a .nodeset at the live point.
+     - lowstart bench, row startup_from_low_current at every corner; the
+       32-code live-point check at ss, 1.62 V, −5 °C (design notes, section 6)
+   * - 13
+     - The extractor ran its matched devices at IC 0.4 to 1, not in strong
+       inversion as block 3 of the specification requires.
+     - serious
+     - Strong-inversion self-cascode of two stacks of four nfet_01v8 W 1.5
+       L 20, IC 10.9 to 11.0 (upper) and 52 to 57 (lower) at every corner,
+       with the asymmetric pair reversed (finding 20).
+     - benches/blocks/vth.sp (IC and headroom at tt, slow and fast); vref,
+       tc, noise and psrr rows
+   * - 14
+     - A SAR sample sees the wideband noise, 300 to 400 uVrms from 0.1 Hz to
+       100 MHz, which no row holds.
+     - serious, beyond the rows
+     - Measured at every corner. A low-pass filter at the core's output and
+       a quieter follower are planned once the specification stands.
+     - noise bench (vn_wideband_uvrms, 0.1 Hz to 10 MHz, an estimate from
+       .noise), recorded in the README
+   * - 15
+     - VREF overshot to 1.19 to 1.26 V (+53 %) about 35 us after the 10 us
+       supply ramp, because the amplifier's output railed before its loop
+       took hold.
+     - moderate
+     - Ordered start (finding 22).
+     - powerup bench (vref_peak_v, vref_overshoot_pct), rows
+       powerup_overshoot and powerup_overshoot_mismatch
+   * - 16
+     - The tc bench and the trim-table generator started ngspice with -n and
+       skipped the .spiceinit that signoff's decks read (0.23 to 0.27 mV
+       apart at the slow corner).
+     - moderate
+     - Every ngspice of the tools reads the same .spiceinit lines
+       (suivet/spice.py).
+     - trim table against the powerup bench at code 16, tt (design notes,
+       section 2)
+   * - 17
+     - The psrr bench ran the mid-scale code only, while code 31 was 7 to 8 dB
+       worse.
+     - moderate
+     - Codes 0, 16 and 31, the worst printed as psrr_db.
+     - psrr bench (psrr_code0_db, psrr_code16_db, psrr_code31_db)
+   * - 18
+     - The untrimmed TC was printed at code 0 only, while the datasheet's
+       untrimmed figure is the mid-scale code's.
+     - moderate
+     - The tc bench prints both boxes.
+     - tc bench (tc_untrimmed_ppm, tc_midscale_ppm)
+   * - 19
+     - Comments that disagreed with the circuit (XMZ, the trim unit, the
+       clamp), and XMNS written with m=16 so that its units shared one
+       mismatch draw.
+     - minor
+     - Comments give ranges over the corners; XMNS is 16 repeated instances.
+     - reading the cells
+
+3. Review of the changed plan
+=============================
+
+The changes above were reviewed again by simulating the extractor in strong
+inversion with an ideal µT² bias.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 9 27 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Shown by
+   * - 20
+     - The self-cascode in strong inversion puts vth near 0.96 V, rising
+       0.58 mV/K. With the pair unchanged VREF is 1.12 to 1.21 V and the box
+       TC 300 to 440 ppm/°C, and the vth device sits in triode.
+     - serious
+     - The pair is reversed: the vth device is narrow and moderately
+       inverted (lvt W 1.5 L 20, IC 3.3 to 4.3), the fb device wide and weakly
+       inverted (lvt W 80 L 0.5, IC 0.16 to 0.19), so VREF is 0.72 to 0.74 V.
+       mir_d − cs keeps 55 mV or more over VDSsat + 50 mV at every corner.
+       The trim table is regenerated and code 0 still gives every part a
+       rising VREF (13.4 to 14.6 mV from 27 to 85 °C).
+     - vref, tc, noise and psrr rows at every corner; benches/blocks/vth.sp
+   * - 21
+     - In strong inversion the extractor moves about 0.2 V per unit of
+       ln I_B, so the bias noise alone would take 30 to 38 uVrms.
+     - serious
+     - Stacks of four units, feeds and input mirror at 400 um² each. The
+       total is 44.2 (tt) to 48.3 uVrms (fast) on the extracted core, of which
+       the bias source gives 32 to 35 uVrms.
+     - noise bench at every corner and code
+   * - 22
+     - A clamp cannot bound the overshoot, because the final VREF moves by
+       more than 10 % with the code.
+     - serious
+     - The amplifier's output is held under a ceiling that rises from 0 once
+       the bias current is up (a MOS capacitor charged by the amplifier's own
+       load current), so the start is ordered at every code.
+     - powerup bench at codes 0, 16 and 31 (design notes, section 6);
+       rows powerup_overshoot and powerup_overshoot_mismatch
+   * - 23
+     - The core was estimated at 100 um × 120 um; with the devices as sized it
+       is larger.
+     - minor
+     - Plan corrected with the drawn area.
+     - suivet_core.area_um2 of the drawn core
+   * - 24
+     - CI time with the drawn core and the extracted tc rows.
+     - held
+     - none
+     - CI wall time printed by .ci/run and recorded in the README
+
+4. Findings on the trim and noise benches
+=========================================
+
+Two findings on the benches of the first circuit are kept here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 9 27 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Shown by
+   * - 25
      - The wrong-sign test assumed a zero target slope. A good part at the
        low-TC end with concave curvature has a box-optimal 27 to 85 °C slope
        near −1.95 mV, reads about −0.4 mV at code 0 and is refused although a
@@ -133,7 +285,7 @@ signoff/pending.
        not at zero.
      - tc bench at every corner and sample (slope_code0_mv, code); trim
        tests
-   * - 13
+   * - 26
      - A noise bench at mid-scale code reports about 41 uVrms while a part
        trimmed near code 28 has I_T/I_fb ≈ 4.7 and about 52 uVrms.
      - moderate
@@ -144,7 +296,7 @@ signoff/pending.
        the total is 25.5 to 27.5 uVrms.
      - noise bench (vn_uvrms is the worst code; vn_code31_uvrms)
 
-2. Cases that held
+5. Cases that held
 ==================
 
 The ADDA common source at 0.19 V (slow) and 0.27 V (fast), the follower input

@@ -74,7 +74,7 @@ set pair {
 set stage_n {
     {nfet_01v8 1 12 vss mir_d vcore}
 }
-set stage_p [lrepeat 12 {pfet_01v8 3 4 vdd mir_g vcore}]
+set stage_p [lrepeat 2 [lrepeat 6 {pfet_01v8 3 4 vdd mir_g vcore}]]
 set miller {w 30 l 17 top vcore bottom mir_d}
 
 # ----------------------------------------------------------------------------
@@ -108,13 +108,12 @@ set logic_p {
 # ----------------------------------------------------------------------------
 
 # The upper (U) and lower (L) stacks of the self-cascode interleave as
-# ULLU over LUUL, with a dummy at each end; the input units take a row of
-# their own. The feeds to mid take the ends of their row.
-set vth_map {DULLUD DLUULD}
+# ULLU over LUUL, a common centroid in two rows; the input units take a row
+# of their own. The feeds to mid take the ends of their row.
+set vth_map {ULLU LUUL}
 set vth_legend {
     U {nfet_01v8 1.5 20 up}
     L {nfet_01v8 1.5 20 low}
-    D {nfet_01v8 1.5 20 vss vss vss}
 }
 set vth_units {
     up  {{up1 vth vth} {up2 vth up1} {up3 vth up2} {mid vth up3}}
@@ -179,17 +178,16 @@ set groups [dict create \
     logic_n [list n left  [list $logic_n]] \
     logic_p [list p left  [list $logic_p]] \
     stage_n [list n right [list $stage_n]] \
-    stage_p [list p right [list $stage_p]] \
+    stage_p [list p right $stage_p] \
     miller_a [list cap right $miller] \
     miller_b [list cap right $miller] \
     vth_n   [list n left  $vth_n] \
     vth_p   [list p right [list $vth_p]]]
 
 set bands {
-    {bias}            {}
-    {trim}            {pair}
-    {logic_n logic_p} {stage_n stage_p miller_a miller_b}
-    {vth_n}           {vth_p}
+    {bias}                    {}
+    {trim logic_n logic_p}    {pair stage_n stage_p miller_a miller_b}
+    {vth_n}                   {vth_p}
 }
 
 set net_order {vdd vss ib_adda ib_vth cs mir_g mir_d vth fb vcore pb mid up1 up2 up3 low1 low2 low3 head fixed

@@ -50,7 +50,7 @@ The three loops (bias, amplifier, follower) have their margins at codes 0 and 31
 | asymmetric amplifier | 64.2° | 67.8° |
 | follower | 74.9° | 70.6° |
 
-The core (suivet_vth, suivet_adda and suivet_trim) is drawn by a Magic script on the kit's device generators. It passes DRC and LVS in `signoff run signoff/suivet_core.toml --only drc,lvs` and measures 215 um × 206 um (44 336 um²). The picture below is made by `make layout-plot` (tools/plot_layout.py).
+The core (suivet_vth, suivet_adda and suivet_trim) is drawn by a Magic script on the kit's device generators. It passes DRC and LVS in `signoff run signoff/suivet_core.toml --only drc,lvs` and measures 239 um × 222 um (53 179 um²). The picture below is made by `make layout-plot` (tools/plot_layout.py).
 
 ![Core layout](doc/layout.png)
 
