@@ -1,9 +1,9 @@
 # ============================================================================
-# plot_curves.py         Main curves of the README, tt schematic
+# plot_curves.py         Main curves of the README at tt
 # ============================================================================
-# Simulates VREF against temperature at five codes and the power-up
-# transient at code 16, both on the schematic at tt, 1.8 V, and writes
-# doc/vref_temperature.png and doc/powerup.png.
+# Simulates VREF against temperature at five codes on the schematic and the
+# power-up transient at code 16 through signoff (extracted core), both at
+# tt, 1.8 V, and writes doc/vref_temperature.png and doc/powerup.png.
 
 import os
 import subprocess
@@ -53,12 +53,12 @@ def main():
     subprocess.run(["signoff", "sim", "signoff/suivet.toml", "powerup", "--corner", "tt",
                     "--samples", "0"], cwd=ROOT, check=True, stdout=subprocess.DEVNULL)
     data = np.loadtxt(POWERUP)
-    early = data[:, 0] <= 150e-6
+    early = data[:, 0] <= 250e-6
     figure, axis = plt.subplots(figsize=(5, 3.4), dpi=100)
     axis.plot(data[early, 0] * 1e6, data[early, 1], linewidth=0.8)
     axis.set_xlabel("Time (us)")
     axis.set_ylabel("VREF (V)")
-    axis.set_title("Power-up at code 16, tt schematic, 1.8 V ramp in 10 us", fontsize=9)
+    axis.set_title("Power-up at code 16, tt, extracted core, 1.8 V ramp in 10 us", fontsize=9)
     axis.grid(True, alpha=0.3)
     figure.tight_layout()
     figure.savefig(os.path.join(ROOT, "doc", "powerup.png"))
