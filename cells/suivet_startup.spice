@@ -2,7 +2,7 @@
 * suivet_startup.spice   Current-sensing start-up and ordered output release
 * ============================================================================
 
-.subckt suivet_startup vdd vss vbn vbp vcore
+.subckt suivet_startup vdd vss vbn vbp vcore ib_vth
 
 * ----------------------------------------------------------------------------
 * Current sense
@@ -41,47 +41,40 @@ XSK3  kick2   sense   kick3   vss  sky130_fd_pr__nfet_01v8     W=0.5  L=20  nf=1
 XSK4  kick3   sense   vss     vss  sky130_fd_pr__nfet_01v8     W=0.5  L=20  nf=1 ad=0.145 as=0.145 pd=1.58  ps=1.58  $ kick stack
 
 * ----------------------------------------------------------------------------
-* Output release
+* Output hold
 * ----------------------------------------------------------------------------
-* vcore is held within a diode drop of ramp, and ramp is held at vss while
-* hold is high. hold rises with the supply through its capacitor and is
-* discharged from vbn, so it falls 10 to 20 us after the bias is up, once
-* vth has settled. The amplifier's load current then charges the ramp
-* capacitor through the diode, and vcore climbs into its own loop at about
-* 7 mV/us.
+* hold rises with the supply through its capacitor and is discharged from
+* vbn, so it falls 10 to 20 us after the bias is up. Until then XSR keeps
+* vcore at vss, so the follower cannot carry VREF up with the supply. The
+* release needs no rate limit. The extractor is still off when hold falls, so
+* the amplifier itself keeps vcore low and lets it rise with vth, and its
+* first stage never has to recover from saturation above the target.
 XSHC  vdd     hold    vdd     vdd  sky130_fd_pr__pfet_01v8     W=10   L=20  nf=1 ad=2.9   as=2.9   pd=20.58 ps=20.58 $ 1.7 pF to vdd, lifts hold with the supply ramp
 XSH1  hold    vbn     hold1   vss  sky130_fd_pr__nfet_01v8     W=0.5  L=20  nf=1 ad=0.145 as=0.145 pd=1.58  ps=1.58  $ discharge stack, off until vbn is up
 XSH2  hold1   vbn     vss     vss  sky130_fd_pr__nfet_01v8     W=0.5  L=20  nf=1 ad=0.145 as=0.145 pd=1.58  ps=1.58  $ discharge stack
-XSR   ramp    hold    vss     vss  sky130_fd_pr__nfet_01v8     W=1    L=1   nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ resets ramp, sinks the amplifier's load
-XSC   vcore   vcore   ramp    vss  sky130_fd_pr__nfet_01v8_lvt W=10   L=0.5 nf=1 ad=2.9   as=2.9   pd=20.58 ps=20.58 $ weak inversion at 0.4 uA, ceiling below VREF
+XSR   vcore   hold    vss     vss  sky130_fd_pr__nfet_01v8     W=1    L=1   nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ sinks the 0.35 to 0.44 uA load of the amplifier
 
-* Long after the start, late falls, lift rises and XSU pulls ramp up to
-* about vdd - VT, so the diode stays reverse biased for good. Left near vcore,
-* ramp would follow a supply dip through its capacitors to vdd and pull vcore
-* down. late is discharged by a 1/5 copy of the replica's current.
+* ----------------------------------------------------------------------------
+* Extractor bleed
+* ----------------------------------------------------------------------------
+* vth overshoots its final value by 27 to 55 mV as the extractor starts, and
+* the amplifier follows it to VREF. While late is high, XST2 takes 0.10 to
+* 0.15 of ib_vth, so vth settles 25 to 40 mV low at tt and fast. late then
+* turns XST1 off slowly, and vth and VREF rise into their final values from
+* below. At slow the bleed is already fading when vth peaks. It is gone
+* 86 us (slow) to 153 us (fast) after the start.
 XSLC  vdd     late    vdd     vdd  sky130_fd_pr__pfet_01v8     W=10   L=20  nf=1 ad=2.9   as=2.9   pd=20.58 ps=20.58 $ 1.7 pF to vdd, lifts late with the supply ramp
-XSL   late    replica vss     vss  sky130_fd_pr__nfet_01v8_lvt W=2    L=2   nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ about 6 nA, late falls in some 150 us
-XSIN  lift    late    vss     vss  sky130_fd_pr__nfet_01v8     W=0.5  L=20  nf=1 ad=0.145 as=0.145 pd=1.58  ps=1.58  $ long, limits the crossover current as late falls slowly
-XSIP  lift    late    vdd     vdd  sky130_fd_pr__pfet_01v8     W=0.5  L=20  nf=1 ad=0.145 as=0.145 pd=1.58  ps=1.58  $ long, as XSIN
-XSU   vdd     lift    ramp    vss  sky130_fd_pr__nfet_01v8     W=0.42 L=1   nf=1 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ follower, no current once ramp is up
-
-* The ramp capacitor sets the climb rate, and the overshoot grows with it.
-* 20 pF gave 15.7 % at tt and code 16, 40 pF 10.2 % and 60 pF 7.9 %.
-XSCA  vdd     ramp    vdd     vdd  sky130_fd_pr__pfet_01v8     W=60   L=20  nf=1 ad=17.4  as=17.4  pd=120.58 ps=120.58 $ MOS capacitor, 10 pF unit, inverted
-XSCB  vdd     ramp    vdd     vdd  sky130_fd_pr__pfet_01v8     W=60   L=20  nf=1 ad=17.4  as=17.4  pd=120.58 ps=120.58 $ MOS capacitor, 10 pF unit, inverted
-XSCC  vdd     ramp    vdd     vdd  sky130_fd_pr__pfet_01v8     W=60   L=20  nf=1 ad=17.4  as=17.4  pd=120.58 ps=120.58 $ MOS capacitor, 10 pF unit, inverted
-XSCD  vdd     ramp    vdd     vdd  sky130_fd_pr__pfet_01v8     W=60   L=20  nf=1 ad=17.4  as=17.4  pd=120.58 ps=120.58 $ MOS capacitor, 10 pF unit, inverted
-XSCE  vdd     ramp    vdd     vdd  sky130_fd_pr__pfet_01v8     W=60   L=20  nf=1 ad=17.4  as=17.4  pd=120.58 ps=120.58 $ MOS capacitor, 10 pF unit, inverted
-XSCF  vdd     ramp    vdd     vdd  sky130_fd_pr__pfet_01v8     W=60   L=20  nf=1 ad=17.4  as=17.4  pd=120.58 ps=120.58 $ MOS capacitor, 10 pF unit, inverted
+XSL   late    replica vss     vss  sky130_fd_pr__nfet_01v8_lvt W=2.5  L=2   nf=1 ad=0.725 as=0.725 pd=5.58  ps=5.58  $ a quarter of the replica's current, no current once late is down
+XST1  ib_vth  late    steal   vss  sky130_fd_pr__nfet_01v8     W=1    L=1   nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ short, its threshold sets the end of the bleed
+XST2  steal   ib_vth  vss     vss  sky130_fd_pr__nfet_01v8     W=2    L=5   nf=1 ad=0.58  as=0.58  pd=4.58  ps=4.58  $ W/L 0.4 beside the input diodes' 2, 17 to 34 nA at its peak
 
 * ----------------------------------------------------------------------------
 * Estimated wire loads
 * ----------------------------------------------------------------------------
 Cw_sense sense vss 5f  $ estimated wire load
 Cw_boost boost vss 2f  $ estimated wire load
-Cw_ramp  ramp  vss 5f  $ estimated wire load
 Cw_hold  hold  vss 2f  $ estimated wire load
 Cw_late  late  vss 2f  $ estimated wire load
-Cw_lift  lift  vss 2f  $ estimated wire load
+Cw_steal steal vss 2f  $ estimated wire load
 
 .ends

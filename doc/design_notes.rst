@@ -425,13 +425,14 @@ because the decks do not take the capacitor corner as a parameter.
 6. Start-up and power-up order
 ==============================
 
-The start-up cell, suivet_startup, has three parts. A current comparator
+The start-up cell, suivet_startup, has four parts. A current comparator
 holds a proportional kick on vbp until the bias current passes about half
 its nominal value. A fast kick moves vbp during the supply ramp. A hold on
-the amplifier's output, vcore, keeps it low until the bias and vth are up and
-then lets it climb at a limited rate into its own loop. The cell gained the
-port vcore for the hold, placed between suivet_core and the follower's input
-at the top level.
+the amplifier's output, vcore, keeps it at vss until the bias is up. A bleed
+on the extractor's input current then lets vth, and with it VREF, come up
+from below. The cell gained the port vcore for the hold, placed between
+suivet_core and the follower's input at the top level, and the port ib_vth
+for the bleed, on the extractor's bias line from suivet_bias.
 
 Its ports are listed below in netlist order.
 
@@ -446,7 +447,9 @@ Its ports are listed below in netlist order.
    * - vbn, vbp
      - gate lines of the bias source; vbp is pulled down by the kicks
    * - vcore
-     - amplifier output, held below a rising ceiling during power-up
+     - amplifier output, held at vss until the bias is up
+   * - ib_vth
+     - bias current of the extractor; a part is bled off during power-up
 
 6.1 Operation
 -------------
@@ -471,18 +474,29 @@ before its unbiased output stage can pull VREF up with the supply.
 
 The hold capacitor of node hold rises with the supply and is discharged from
 vbn, so hold falls some 10 to 20 us after the bias is up. While hold is high,
-XSR ties ramp to vss and an nfet_01v8_lvt diode (W 10 L 0.5) from vcore to
-ramp keeps vcore at most 0.3 to 0.5 V above vss. Then the amplifier's load
-current charges 60 pF of pfet_01v8 MOS capacitance on ramp through the diode,
-and vcore climbs at about 7 mV/us until the loop takes over. Some 150 us
-later the node late falls, and XSU lifts ramp to about vdd − VT, so the
-diode stays reverse biased and a supply dip cannot pull vcore down through
-the capacitors on ramp.
+XSR (nfet_01v8 W 1 L 1) ties vcore to vss. When hold falls, the extractor is
+still off (vth comes up 41 to 63 us after the start), so the amplifier
+itself keeps vcore low and lets it rise with vth. Its first stage then never
+has to recover from saturation above the target, and no rate limit is
+needed.
+
+The extractor's own start makes vth overshoot its final value by 27 to
+55 mV, and the amplifier carries that to VREF. The node late rises with the
+supply through a pfet_01v8 capacitor and is discharged by a quarter of the
+replica's current. While it is high, XST1 (nfet_01v8 W 1 L 1) connects XST2
+(W 2 L 5, gate on ib_vth) beside the extractor's input diodes, so 0.10 to
+0.15 of ib_vth is bled off and vth settles 25 to 40 mV low at tt and fast.
+As late falls, XST1 turns off slowly, and vth and VREF rise into their final
+values from below. The bleed is gone 86 us (slow) to 153 us (fast) after the
+start, and draws nothing afterwards.
 
 6.2 Results
 -----------
 
-Every figure below comes from the schematic with estimated wire loads, from
+The figures of this section belong to the first release, with its 60 pF
+ramp capacitor and a schematic core. Section 6.15 gives those of the circuit
+as it stands. Every figure below comes from the schematic with estimated
+wire loads, from
 `signoff sim signoff/suivet.toml BENCH --corner CORNER --samples 0` at
 tt, slow and fast, or, for codes 0 and 31, from a copy of the powerup deck
 with the trim resistors moved, run outside CI at the same corners. The
@@ -652,9 +666,165 @@ ramp capacitance: 20, 40 and 60 pF gave 15.7, 10.2 and 7.9 % at tt, code 16,
 and 100 pF gave 10.3 % at slow, code 16. At slow, code 0, the 60 pF behind the
 diode also lets the amplifier and the follower ring at about 1.2 MHz during
 the recovery, which adds about 0.1 V at VREF. A single climb rate slow enough
-for slow, code 0, misses the 200 us start-up row, so the 10 % row stays unmet
-at tt (code 0) and at slow. The planned fix is a climb that slows near the
-target, which needs a level that tracks VREF across corners and codes.
+for slow, code 0, misses the 200 us start-up row, so the 10 % row stayed
+unmet at tt (code 0) and at slow. Sections 6.10 to 6.14 record the attempts
+that followed, and section 6.15 the release without a ramp capacitor.
+
+6.10 Overshoot on the extracted core
+------------------------------------
+
+The figures from here on come from the extracted core with the other cells
+as schematics, in
+`signoff sim signoff/suivet.toml powerup --corner CORNER --samples 0` for
+code 16 and in copies of the powerup deck at codes 0 and 31, run outside CI.
+With the extracted core and the 60 pF ramp capacitor, the overshoot was
+8.7, 7.7 and 7.3 % at codes 0, 16 and 31 at tt, but 48.3, 21.5 and 47.5 %
+at slow (peaks 1.207, 0.902 and 1.014 V). The fast corner was not rerun.
+
+On the extracted core vth comes up only 36 to 64 us after the start, long
+after hold has fallen. The ceiling therefore starts its climb late, and at
+slow it is still below the target when late falls at about 100 us. XSU then
+lifts ramp by 0.5 V within 4 us and frees vcore, whose first stage is still
+saturated. Above about 1.0 V at slow the follower also oscillates at about
+1.3 MHz, with VREF swinging ±0.15 V about vcore, which is the ringing of
+section 6.9.
+
+6.11 Attempt 1: no lift of ramp
+-------------------------------
+
+With XSU removed, the ceiling climbed into the target undisturbed. The
+overshoot at slow fell to 29.5, 13.1 and 11.6 % at codes 0, 16 and 31
+(peaks 1.054, 0.839 and 0.767 V). Code 0 at slow crossed its target at
+7.5 mV/us, and mir_d needed 16 us to recover. A climb slow enough for 10 %
+there, about 0.6 mV/us from the square-root rule, cannot reach the target
+within 200 us.
+
+6.12 Attempt 2: smaller ramp capacitor
+--------------------------------------
+
+A faster climb was tried with the lift in place. 10 pF gave 46.4, 19.5 and
+4.0 % at slow, codes 0, 16 and 31, and 2 pF gave 13.4 % at tt, code 16,
+13.9 % at slow, code 0, and 4.0 % at fast, code 31. With no capacitor the
+overshoot was 8.9, 9.5 and 1.7 % at tt, 9.55, 7.9 and 1.4 % at slow, and
+6.2, 7.7 and 2.4 % at fast, all inside 10 % but with 0.45 % to spare.
+Without a capacitor vcore follows vth within the loop, and the peak is the
+overshoot of vth itself (1.062 V against 1.011 V at tt), carried to VREF with
+a gain of about 1.2.
+
+6.13 Attempt 3: hold directly on vcore
+--------------------------------------
+
+With no ramp capacitor the diode and ramp have no task left, so XSR was
+moved to vcore and the diode removed. The overshoot was unchanged (9.47 % at
+tt, code 16, 9.52 % at slow, code 0, 2.40 % at fast, code 31). This hold is
+kept in the final circuit.
+
+6.14 Attempt 4: extractor held off
+----------------------------------
+
+To let the amplifier settle with vth fully low, ib_vth was pulled to vss
+through an nfet_01v8 W 0.5 L 20 on late in series with one on vbn. That took
+all of ib_vth, and the extractor stayed off until late fell, 105 to 170 us
+after the start. The overshoot fell to 1.6 % (tt, code 16), 5.4 % (slow,
+code 0) and 1.75 % (fast, code 31), but the start-up error at 200 us rose to
+0.28 % at fast, code 31, where VREF arrived at about 175 us.
+
+A partial bleed of W 4 L 5 beside the input diodes kept the extractor
+running. With late discharged by a replica copy of W 3, it had faded at slow
+before vth came up (9.5 % at slow, code 0). With W 2 it held at slow (4.3 %)
+and at tt (1.5 %, code 16), but at fast, code 31, VREF was still 3.6 % low at
+200 us, because late falls most slowly at 1.98 V. The final bleed is half as
+wide (W 2 L 5) and late is discharged by a copy of W 2.5.
+
+6.15 Result
+-----------
+
+The circuit of section 6.1 removes the six W 60 L 20 ramp capacitors, the
+diode, XSU and the lift inverter, and adds XST1 and XST2. The cell is about
+7,200 um² of gate area smaller. Its overshoot and peak at each corner and
+code are listed below, with the time after which VREF stays within 1 % of
+its final value at the end of every connect phase. The peaks of 1.3 to 1.8 %
+at code 31 are the sampling-capacitor spikes of the settled output.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Overshoot, % (peak, V), within 1 % from
+     - Code 0
+     - Code 16
+     - Code 31
+   * - tt
+     - 3.24 (0.840), 130 us
+     - 3.32 (0.753), 130 us
+     - 1.56 (0.675), 140 us
+   * - slow
+     - 6.73 (0.869), 90 us
+     - 2.50 (0.761), 100 us
+     - 1.32 (0.697), 110 us
+   * - fast
+     - 1.86 (0.832), 170 us
+     - 2.60 (0.737), 170 us
+     - 1.76 (0.653), 170 us
+
+The start-up error at 200 us is at most 4.7e-4 % at tt, 1.5e-4 % at slow
+and 0.022 % at fast over the three codes. The 1 % window is reached later
+than with the ramp capacitor, because vth rises into its final value only as
+the bleed fades, and the aim of 100 us is missed at tt and fast. The other
+figures of the whole reference, from the committed testbenches at code 16,
+are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - Start-up error from the low-current state at 200 us (lowstart)
+     - 5.5e-5 %
+     - 1.2e-4 %
+     - 3.8e-5 %
+   * - Phase margin, bias loop
+     - 64.1°
+     - 66.1°
+     - 63.4°
+   * - Phase margin, amplifier loop, codes 0 / 31
+     - 68.8° / 57.7°
+     - 69.9° / 57.5°
+     - 67.7° / 57.9°
+   * - Phase margin, follower loop, codes 0 / 31
+     - 71.8° / 65.7°
+     - 90.4° / 73.1°
+     - 67.0° / 63.0°
+   * - Supply current (powerup)
+     - 6.25 uA
+     - 5.29 uA
+     - 7.31 uA
+   * - Start-up static current, 390 to 400 us
+     - 31.1 nA
+     - 28.4 nA
+     - 34.1 nA
+   * - Bleed current, peak / 390 to 400 us
+     - 22.8 nA / 0.5 pA
+     - 16.7 nA / 0.5 pA
+     - 33.8 nA / 2.5 pA
+   * - PSRR at 100 Hz, codes 0 / 16 / 31
+     - 33.6 / 35.2 / 39.7 dB
+     - 34.2 / 35.9 / 40.6 dB
+     - 33.3 / 35.1 / 40.1 dB
+   * - Noise 0.1 to 10 Hz, worst code
+     - 44.2 uVrms, 31
+     - 41.4 uVrms, 0
+     - 48.3 uVrms, 31
+
+The static and bleed currents come from a copy of the powerup deck with a
+0 V source in the start-up's vdd and ib_vth connections, run outside CI.
+PSRR and noise equal those of section 5.5, since the bleed is off at the
+operating point, and the tc bench gives 20.9, 21.4 and 24.6 ppm/°C after
+trim (codes 16, 16 and 15) at tt, slow and fast. The crossings of sections 2
+and 5.7 were not repeated with this circuit.
 
 7. Core layout
 ==============

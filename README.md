@@ -70,7 +70,7 @@ The cells and their ports follow.
 | Cell | Ports |
 |---|---|
 | suivet_bias | vdd vss vbp vbn loop_drive loop_sense ib_vth ib_adda ib_buf |
-| suivet_startup | vdd vss vbn vbp vcore |
+| suivet_startup | vdd vss vbn vbp vcore ib_vth |
 | suivet_vth | vdd vss ib vth |
 | suivet_adda | vdd vss ib vth fb out mir_g mir_d |
 | suivet_trim | vdd vss g d trim0 trim1 trim2 trim3 trim4 |
