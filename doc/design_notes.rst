@@ -823,8 +823,14 @@ The static and bleed currents come from a copy of the powerup deck with a
 0 V source in the start-up's vdd and ib_vth connections, run outside CI.
 PSRR and noise equal those of section 5.5, since the bleed is off at the
 operating point, and the tc bench gives 20.9, 21.4 and 24.6 ppm/°C after
-trim (codes 16, 16 and 15) at tt, slow and fast. The crossings of sections 2
-and 5.7 were not repeated with this circuit.
+trim (codes 16, 16 and 15) at tt, slow and fast.
+
+At two supply crossings, run once with `--at vdd=...` outside CI, the
+overshoot at codes 0, 16 and 31 was 5.4, 2.5 and 1.4 % at slow and 1.98 V,
+and 2.4, 2.4 and 1.7 % at fast and 1.62 V. The start-up error at 200 us was
+at most 0.060 %, but at slow and 1.98 V VREF stays within 1 % only from 170
+to 180 us, because late starts higher and falls more slowly there. The
+crossings with the passives opposite the transistors were not repeated.
 
 7. Core layout
 ==============
