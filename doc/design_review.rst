@@ -240,9 +240,11 @@ inversion with an ideal µT² bias.
      - A clamp cannot bound the overshoot, because the final VREF moves by
        more than 10 % with the code.
      - serious
-     - The amplifier's output is held under a ceiling that rises from 0 once
-       the bias current is up (a MOS capacitor charged by the amplifier's own
-       load current), so the start is ordered at every code.
+     - The start is ordered. The amplifier's output is tied to vss until the
+       bias current is up, then the amplifier itself holds it low until the
+       extractor starts, and a bleed on the extractor's input current, which
+       fades over about 100 us, brings vth and VREF up into their final values
+       from below. No clamp or rate limit on VREF is needed.
      - powerup bench at codes 0, 16 and 31 (design notes, section 6);
        rows powerup_overshoot and powerup_overshoot_mismatch
    * - 23
