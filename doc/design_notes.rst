@@ -147,6 +147,163 @@ ngspice read a file name such as stability_op_$code.txt as the variable
 "code.txt", since control-language variable names may hold dots, and every
 write failed. The file names now end with the variable.
 
+1.13 Bias noise with the strong-inversion extractor
+---------------------------------------------------
+
+With the extractor in strong inversion (section 5), VREF moves 0.16 to 0.23 V
+per unit of ln I_B, and the bias source gave 31 to 35 uVrms of the 41 to
+48 uVrms at code 31. The per-device list of the .noise run put most of it in
+the core mirror legs XMP2 and XMP1 (18 and 13 uVrms at tt), XMN3 and the pair
+unit XMW1 (13 each), the two halves of the triode device (9 and 6) and the
+extractor feed XMP4 (8). The devices that changed are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Device
+     - Before
+     - After
+   * - XMP1, XMP2, XMP4
+     - W 40 L 10, 400 um²
+     - W 56 L 14, 784 um²
+   * - Triode device
+     - one string of two W 2 L 16.26, 65 um²
+     - two strings of four W 2 L 15.9, 254 um²
+   * - XCC
+     - W 16 L 16, about 2.2 pF
+     - W 17 L 17, about 2.5 pF
+
+The triode length is set to hold VREF at tt. XMN3, XMN2, XMW1, the ratio of
+32, the amplifier and follower feeds and the MIM capacitor are unchanged. The
+figures below come from `signoff sim signoff/suivet.toml BENCH --corner CORNER
+--samples 0`, with the bias, start-up and follower as schematic and the core
+extracted from its drawn layout. The earlier figures are from the commit
+before this change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 12 12 12 12
+
+   * - Figure
+     - tt before
+     - tt after
+     - slow before
+     - slow after
+     - fast before
+     - fast after
+   * - Output noise, worst code (uVrms)
+     - 44.19
+     - 39.96
+     - 41.39
+     - 36.98
+     - 48.32
+     - 43.77
+   * - Bias share at code 31 (uVrms)
+     - 32.36
+     - 26.26
+     - 30.93
+     - 24.98
+     - 35.19
+     - 28.65
+   * - Bias-loop margin
+     - 64.1°
+     - 56.1°
+     - 66.1°
+     - 58.4°
+     - 63.4°
+     - 55.4°
+   * - Amplifier loop, codes 0 and 31
+     - 68.7°, 57.6°
+     - 68.6°, 57.6°
+     - 69.8°, 57.4°
+     - 69.8°, 57.3°
+     - 67.6°, 57.8°
+     - 67.6°, 57.8°
+   * - Follower loop, codes 0 and 31
+     - 71.9°, 65.8°
+     - 71.9°, 65.8°
+     - 90.4°, 73.1°
+     - 91.3°, 73.4°
+     - 67.1°, 63.1°
+     - 67.0°, 63.1°
+   * - VREF after power-up (V)
+     - 0.7291
+     - 0.7287
+     - 0.7419
+     - 0.7435
+     - 0.7188
+     - 0.7161
+   * - Power-up overshoot
+     - 7.67 %
+     - 7.53 %
+     - 21.5 %
+     - 16.0 %
+     - 4.18 %
+     - 3.39 %
+   * - Start-up error, power-up and low-current start
+     - < 1e-4 %
+     - < 2e-4 %
+     - < 2e-4 %
+     - < 5e-4 %
+     - < 1e-4 %
+     - < 1e-4 %
+   * - PSRR at 100 Hz (dB)
+     - 33.6
+     - 33.6
+     - 34.2
+     - 34.1
+     - 33.3
+     - 33.4
+   * - Supply current (uA)
+     - 6.25
+     - 6.28
+     - 5.29
+     - 5.38
+     - 7.31
+     - 7.29
+
+The block testbench (benches/blocks/bias.sp, tt) gives a relative noise of
+I_B of 148 ppm rms from 0.1 to 10 Hz, against 180 ppm before, and I_B
+settles within 1 % 79 us after the start of the supply ramp, against 41 us.
+Four attempts failed on the way.
+
+Legs at W/L 2 lowered their gm/ID for the same area, but the start-up copies
+I_B through a device of fixed W/L on vbp. Its copy doubled against its
+replica leg, the kick never let go, and I_B settled at 0.52 uA in the block
+testbench. The legs keep W/L 4.
+
+With legs of 1600 um² and XMN3, XMN2 and the triode device four times larger,
+the bias-loop margin fell from 64° to 18° at tt, since the added gate
+capacitance on vbp and vbn lowers the non-dominant poles. Larger XMN3 and XMN2
+alone cost 27°, the core legs 10°, XMP4 5° and the triode device 6°. Two to
+four times the clamp-gate capacitance restored 65 to 71°, but I_B then took
+130 to 190 us to settle within 1 %. With 2.5 times the capacitance, VREF was
+still 4.4 % off 200 us after the low-current start at the slow corner. XMN3
+and XMN2 therefore keep their size, and the capacitance grows by 13 % only.
+
+The legs load vbp with their gates. With legs of 900 um² or more, vbp lags
+the supply ramp, the start-up lets go late, and I_B reaches about 2 uA at the
+end of the ramp at the fast corner. VREF then peaked 6 to 11 % above its final
+value at 8.2 to 8.4 us. A larger MIM share of the clamp-gate capacitance made it
+worse (9.8 %), because it lifts the clamp gate with the ramp. At 784 um² the
+peak is the usual one after the release, 3.4 %.
+
+A longer XMW1 of W 80 L 4 or W 60 L 3, with legs of 784 to 900 um², lowered
+the temperature exponent of I_B to 0.41 and 0.49 in the block testbench, and at
+W 60 L 3 I_B took 174 us to settle at the slow corner. Two parallel units halve
+its current density against the start-up's quarter-scale replica, and the
+block testbench then found an exponent of 0.20 and no bias-loop crossover.
+XMW1 keeps its size.
+
+Three aims are not met yet. The output noise at the fast corner is 43.8 uVrms
+against the aim of 42, and the bias-loop margin is 55 to 58° against 60°. The
+temperature exponent of I_B falls from 0.53 to 0.46 (block testbench, tt),
+mostly through the longer triode strings. The tc bench at tt
+(`signoff sim signoff/suivet.toml tc --corner tt --samples 0`) trims to
+27.1 ppm/°C at code 12, against 20.9 ppm/°C at code 16 before, with the trim
+table still simulated on the earlier bias.
+
 2. Crossing runs
 ================
 

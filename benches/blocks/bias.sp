@@ -3,37 +3,19 @@
 * bias.sp                Bias source and start-up testbench
 * ============================================================================
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include cells/suivet_bias.spice
-.include cells/suivet_startup.spice
-
-* ----------------------------------------------------------------------------
-* Supply and device under test
-* ----------------------------------------------------------------------------
-Vsup   supply 0    dc 1.8  pwl(0 0 10u 1.8)
-Rsup   supply vdd  10
-
-Xbias  vdd 0 vbp vbn drive sense ib_vth ib_adda ib_buf suivet_bias
-Xstart vdd 0 vbn vbp suivet_startup
-
-* Loop probe, zero volts and zero amps outside the AC runs
-Vprobe drive sense  dc 0  ac 1
-Iprobe 0     drive  dc 0  ac 0
-
-* ----------------------------------------------------------------------------
-* Next-stage loads
-* ----------------------------------------------------------------------------
-Vm_vth  ib_vth  load_vth  0
-Vm_adda ib_adda load_adda 0
-Vm_buf  ib_buf  load_buf  0
-XLvth  load_vth  load_vth  0 0 sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XLadda load_adda load_adda 0 0 sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XLbuf  load_buf  load_buf  0 0 sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* Unit current as a voltage, for the noise run
-Hnoise ib_sense 0 Vm_adda 1
+* Run from the project root with 'ngspice -b benches/blocks/bias.sp'. A .lib
+* line cannot expand $PDK_ROOT, so the control block expands it with setcs,
+* writes a header into build/blocks and sources it. The header holds the
+* .lib line of the tt corner and includes benches/blocks/bias_bench.spice.
 
 .control
+setcs kit = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
+shell mkdir -p build/blocks
+echo "* bias.sp corner tt" > build/blocks/bias_tt.spice
+echo ".lib $kit tt" >> build/blocks/bias_tt.spice
+echo ".include benches/blocks/bias_bench.spice" >> build/blocks/bias_tt.spice
+echo ".end" >> build/blocks/bias_tt.spice
+source build/blocks/bias_tt.spice
 set wr_singlescale
 
 * ----------------------------------------------------------------------------

@@ -3,48 +3,19 @@ Suivet buffer testbench, unity-gain follower on the VREF load
 * buffer.sp              Buffer offset, settling, loop gain and noise
 * ============================================================================
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include cells/suivet_buffer.spice
-.temp 27
-
-* KLU gives wrong .noise results, so the sparse solver is forced
-.options sparse
-
-* ============================================================================
-* Supply, bias and input
-* ============================================================================
-Vsup    supply  0     dc 1.8 pwl(0 0 10u 1.8)
-Rsup    supply  vdd   10
-* Iib draws from vdd, so idd_buf_uA includes the bias diode current
-Iib     vdd     ib    200n
-Vinp    inp     0     dc 0.75 ac 0
-
-* ============================================================================
-* Follower with loop probe
-* ============================================================================
-XDUT    vdd  0  ib  inp  inn  out  suivet_buffer
-
-* Middlebrook probe between out and inn, both injections zero outside the AC runs
-Vprobe  inn     probe  dc 0 ac 0
-Vshort  probe   out    dc 0
-Iprobe  0       probe  dc 0 ac 0
-
-* ============================================================================
-* VREF load
-* ============================================================================
-Xload   out     0      sky130_fd_pr__cap_mim_m3_1 W=49.85 L=49.85
-Xsample sample  0      sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
-
-Xconnect out    gcon   sample  0  sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xdump    sample gdump  0       0  sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* The connect phase is high at t = 0, so the operating point and the AC runs see 6 pF
-Vcon    con     0      pulse(1.8 0 4.9u 2n 2n 5.098u 10u)
-Rcon    con     gcon   500
-Vdump   dump    0      pulse(0 1.8 5u 2n 2n 4.898u 10u)
-Rdump   dump    gdump  500
+* Run from the project root with 'ngspice -b benches/blocks/buffer.sp'. A .lib
+* line cannot expand $PDK_ROOT, so the control block expands it with setcs,
+* writes a header into build/blocks and sources it. The header holds the
+* .lib line of the tt corner and includes benches/blocks/buffer_bench.spice.
 
 .control
+setcs kit = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
+shell mkdir -p build/blocks
+echo "* buffer.sp corner tt" > build/blocks/buffer_tt.spice
+echo ".lib $kit tt" >> build/blocks/buffer_tt.spice
+echo ".include benches/blocks/buffer_bench.spice" >> build/blocks/buffer_tt.spice
+echo ".end" >> build/blocks/buffer_tt.spice
+source build/blocks/buffer_tt.spice
 set wr_singlescale
 
 * ============================================================================

@@ -3,50 +3,19 @@ Suivet core testbench: extractor, asymmetric amplifier and trim mirror
 * core.sp                Core operating point, trim law, loop and noise
 * ============================================================================
 
-.include cells/suivet_vth.spice
-.include cells/suivet_adda.spice
-.include cells/suivet_trim.spice
-.include cells/suivet_core.spice
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-
-* ----------------------------------------------------------------------------
-* Supply and bias stand-ins
-* ----------------------------------------------------------------------------
-Vsrc     vsrc     0        DC 1.8 PWL(0 0 10u 1.8)
-Rsrc     vsrc     vdd      10
-Vmeas    vdd      vdd_core DC 0
-Bib_vth  vdd      ib_vth   I = 200n*sqrt((temper+273.15)/300.15)
-Bib_adda vdd      ib_adda  I = 200n*sqrt((temper+273.15)/300.15)
-
-* ----------------------------------------------------------------------------
-* Trim pins
-* ----------------------------------------------------------------------------
-Vtrim0   pin0     0        DC 0
-Vtrim1   pin1     0        DC 0
-Vtrim2   pin2     0        DC 0
-Vtrim3   pin3     0        DC 0
-Vtrim4   pin4     0        DC 1.8
-Rtrim0   pin0     trim0    1k
-Rtrim1   pin1     trim1    1k
-Rtrim2   pin2     trim2    1k
-Rtrim3   pin3     trim3    1k
-Rtrim4   pin4     trim4    1k
-
-* ----------------------------------------------------------------------------
-* Core, loop probe and load
-* ----------------------------------------------------------------------------
-Xcore    vdd_core 0 ib_vth ib_adda trim0 trim1 trim2 trim3 trim4 fb vcore suivet_core
-Vprobe   vcore    fb       DC 0 AC 0
-Iprobe   0        fb       DC 0 AC 0
-Cload    vcore    0        50f
-
-* Noise analysis input, not connected to the core
-Vnoise   nin      0        DC 0 AC 1
-Rnoise   nin      0        1k
-
-.options reltol=1e-6 abstol=1e-15 vntol=1e-9
+* Run from the project root with 'ngspice -b benches/blocks/core.sp'. A .lib
+* line cannot expand $PDK_ROOT, so the control block expands it with setcs,
+* writes a header into build/blocks and sources it. The header holds the
+* .lib line of the tt corner and includes benches/blocks/core_bench.spice.
 
 .control
+setcs kit = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
+shell mkdir -p build/blocks
+echo "* core.sp corner tt" > build/blocks/core_tt.spice
+echo ".lib $kit tt" >> build/blocks/core_tt.spice
+echo ".include benches/blocks/core_bench.spice" >> build/blocks/core_tt.spice
+echo ".end" >> build/blocks/core_tt.spice
+source build/blocks/core_tt.spice
 set noaskquit
 
 * ----------------------------------------------------------------------------
