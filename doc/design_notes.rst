@@ -307,13 +307,94 @@ table still simulated on the earlier bias.
 2. Crossing runs
 ================
 
-The whole circuit was run once outside CI at crossings that the corners of
-the specification do not hold. The fast corner at 1.62 V gave VREF 0.7696 V,
-a start-up error under 1e-6 % and a worst phase margin of 62.7°. With the
-passives opposite the transistors, the slow corner with low resistors and
-capacitors gave VREF 0.7912 V and a worst margin of 61.6°, and the fast corner
-with high ones gave VREF 0.7675 V and 62.1°. Every row held. The psrr, noise
-and tc benches have not been run at these crossings.
+Every bench was run once outside CI at the crossings that the ranges of the
+specification allow beyond its three corners, with `make crossings`
+(benches/crossings.toml, which takes the cells, benches and rows of
+signoff/suivet.toml and adds these corners). The core is extracted in these
+runs and the other blocks are schematic. The figures of the circuit as it
+now stands are listed below. The tc bench sweeps its own temperatures, so
+only process and supply move its figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Figure
+     - ss, 1.62 V, −20 °C
+     - ff, 1.62 V, 85 °C
+     - ss, 1.62 V, 85 °C
+     - ff, 1.98 V, −20 °C
+     - ff, 1.98 V, 85 °C, passives high
+     - ss, 1.62 V, −20 °C, passives low
+   * - VREF at code 16 (V)
+     - 0.7434
+     - 0.7099
+     - 0.7392
+     - 0.7208
+     - 0.7161
+     - 0.7434
+   * - Start-up error at 200 us (%)
+     - 3.3e-4
+     - 1.5e-4
+     - 7.7e-4
+     - 3.4e-3
+     - 0.021
+     - 6.9e-4
+   * - Overshoot at power-up (%)
+     - 1.45
+     - 2.01
+     - 2.47
+     - 2.96
+     - 1.80
+     - 1.62
+   * - Start from a low current, error at 200 us (%)
+     - 9.1e-4
+     - 7.9e-5
+     - 3.8e-4
+     - 4.5e-5
+     - 6.3e-5
+     - 7.7e-4
+   * - PSRR at 100 Hz, worst of codes 0, 16, 31 (dB)
+     - 34.1
+     - 33.2
+     - 32.9
+     - 33.8
+     - 33.3
+     - 34.1
+   * - Noise 0.1 to 10 Hz, worst code (uVrms)
+     - 37.0
+     - 42.8
+     - 43.1
+     - 37.9
+     - 43.8
+     - 37.0
+   * - Worst phase margin (°)
+     - 56.6
+     - 57.4
+     - 56.9
+     - 53.3
+     - 58.3
+     - 55.4
+   * - Trimmed TC (ppm/°C), code
+     - 23.0, 13
+     - 18.4, 12
+     - 23.0, 13
+     - 21.0, 12
+     - 21.0, 12
+     - 23.0, 13
+
+Every row held at every crossing. The start at slow process and 1.98 V,
+which the list above does not hold, was found the latest: VREF was within
+0.59 % of its final value at 200 us, because the node late of the start-up
+rises with the supply and is discharged by a fixed current, so the bleed on
+the extractor fades last there. It is kept as the project row
+startup_slow_high_supply.
+
+The first circuit had been run at the same crossings before the extractor,
+the start-up and the bias source changed. It held every row there too, with
+VREF from 0.767 to 0.792 V, PSRR of at least 35.7 dB, noise of at most
+27.5 uVrms, a phase margin of at least 61.6° and a trimmed TC of 30.3 to
+32.1 ppm/°C.
 
 3. Block budgets still missed
 =============================
