@@ -400,7 +400,9 @@ VREF from 0.767 to 0.792 V, PSRR of at least 35.7 dB, noise of at most
 =============================
 
 The misses below leave every row of the specification met at the three
-corners, and each is listed with its planned fix.
+corners. Each is listed with the circuit as it now stands, from the runs of
+sections 2, 5 and 6 (extracted core, other blocks schematic) and the trim
+table at tt (schematic), and with its planned fix.
 
 .. list-table::
    :header-rows: 1
@@ -408,32 +410,33 @@ corners, and each is listed with its planned fix.
 
    * - Item
      - Budget
-     - First cut (tt)
+     - Now
      - Planned fix
-   * - Residual curvature at the best code
-     - 25 ppm/°C
-     - 29.7 ppm/°C
-     - curvature-correcting term
+   * - Noise of the bias source at VREF
+     - 15 uVrms
+     - 25.0 to 28.7 uVrms
+     - the strong-inversion extractor moves VREF 0.16 to 0.23 V per unit of
+       ln I_B (section 1.13 gives the limits of larger bias devices)
    * - Trim reach about the best code
      - +230/−180 ppm/°C
-     - +217/−165 ppm/°C
-     - none needed while the spread stays at codes 16 and 17
-   * - fb device current at code 31
-     - ≥ 50 % of code 16 (aim)
-     - 48 %
-     - follows the reach; the 40 % floor holds
+     - +220/−340 ppm/°C (box at codes 0 and 31, best code 12.7)
+     - a tail ratio that centres the best code at 16, with the core redrawn
    * - Bias settling
      - about 30 us
-     - 34 us (43 us slow)
-     - start-up help on the clamp gate
-   * - Bias diode drain at the slow corner
-     - ≥ 0.45 V
-     - 0.53 V (0.08 V margin)
-     - shorter XMP3 once settling allows
+     - 79 us (block testbench, tt)
+     - faster start-up help on the clamp gate
+   * - VREF within 1 % after power-up
+     - 100 us
+     - 90 to 170 us, 180 us at slow process and 1.98 V
+     - a timer for the extractor's bleed that tracks the supply
    * - Supply current
      - 5.7 uA
-     - 6.24 uA
+     - 6.28 uA
      - the follower takes 3.9 uA for gm2 ≥ 50 uS
+   * - Core area
+     - 150 um × 145 um
+     - 239 um × 222 um
+     - tighter spine fields and shared tap lines
 
 4. End codes at the extreme corners
 ===================================
