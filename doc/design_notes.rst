@@ -441,11 +441,14 @@ table at tt (schematic), and with its planned fix.
 4. End codes at the extreme corners
 ===================================
 
-The power-up testbench was run once outside CI at codes 0 and 31 at the slow
-and fast corners. The reference started every time, with a start-up error
-under 1e-6 %. VREF was 0.8434 V (slow) and 0.8393 V (fast) at code 0, and
-0.7453 V and 0.7044 V at code 31. The supply current at the fast corner
-reached 7.4 uA; the specification bounds it at tt only.
+The power-up testbench was run once outside CI at codes 0 and 31 at tt, the
+slow and the fast corner, on the circuit as it now stands (section 6 lists
+the overshoot and settling of each run). The reference started every time.
+At tt the trim table gives VREF of 0.8129 V at code 0 and 0.6637 V at
+code 31. The end codes are never chosen by the trim, which picks codes 12 and
+13 over the corners, and the limits of VREF hold at mid-scale code only.
+The supply current at the fast corner reaches 7.3 uA; the specification
+bounds it at tt only.
 
 5. Extractor in strong inversion
 ================================
