@@ -1,6 +1,6 @@
 # Suivet
 
-Suivet is a resistorless, trimmed voltage reference of about 0.77 V on SKY130, for the ECG front end of a wearable patch. The output is the threshold voltage of an nfet_01v8, taken by a threshold extractor, plus a PTAT term made by an asymmetric amplifier on a µT² bias:
+Suivet is a resistorless, trimmed voltage reference of about 0.73 V on SKY130, for the ECG front end of a wearable patch. The output is the threshold voltage of an nfet_01v8, taken by a threshold extractor in strong inversion, plus a PTAT term made by an asymmetric amplifier on a µT² bias:
 
     VREF = VTH(T) + A(code) · VPTAT(T)
 
@@ -8,16 +8,18 @@ The weight A is the gain of a 5-bit binary-weighted PMOS mirror that moves curre
 
 ## 1. Block diagram
 
-The blocks are shown below. Every feedback loop closes at the top level through a port pair.
+The blocks are shown below. Every feedback loop closes at the top level through a port pair. The extractor's output sits about 1 V above vss and rises with temperature, so the amplifier's PTAT term is negative (the pair is reversed) and the sum is flat after the trim.
 
     vdd ──┬──────────────┬─────────────────────────────────────────────┐
-          │              │                suivet_core                  │
+          │              │                suivet_core (drawn)          │
      suivet_startup   suivet_bias ── ib_vth ──► suivet_vth ── vth ──┐   │
-          │ (vbn, vbp)   │  µT² bias                                ▼   │
-          └──────────────┤  ── ib_adda ──────────────► suivet_adda ◄── suivet_trim ◄── trim[4:0]
-                         │                              vcore │ fb
-                         └── ib_buf ──► suivet_buffer ◄───────┘
+          │ (vbn, vbp,   │  µT² bias                                ▼   │
+          │  vcore,      ├── ib_adda ──────────────► suivet_adda ◄── suivet_trim ◄── trim[4:0]
+          │  ib_vth)     │                              vcore │ fb
+          └──────────────┴── ib_buf ──► suivet_buffer ◄───────┘
                                           inp    out ──► vref ──► 5 pF MIM + switched 1 pF
+
+The start-up kicks the bias source until its current passes about half of its nominal value, holds the amplifier's output at vss until the bias is up, and bleeds part of the extractor's current for about 100 us, so VREF comes up into its final value from below.
 
 ## 2. Results
 
