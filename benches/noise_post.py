@@ -13,7 +13,8 @@ from suivet.measure import MeasureError, worst  # noqa: E402
 from suivet.operating import live_or_exit, read_table  # noqa: E402
 
 
-BLOCKS = ["xbias", "xstartup", "xcore.xvth", "xcore.xadda", "xcore.xtrim", "xbuffer"]
+# An extracted core is flat, so its devices count under xcore alone.
+BLOCKS = ["xbias", "xstartup", "xcore.xvth", "xcore.xadda", "xcore.xtrim", "xcore", "xbuffer"]
 DEVICE = re.compile(r"^onoise_total\.m\.xdut\.(\S+?)\.msky130_fd_pr__\w+\s*=\s*(\S+)\s*$")
 
 

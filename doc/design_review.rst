@@ -243,15 +243,18 @@ inversion with an ideal µT² bias.
      - The start is ordered. The amplifier's output is tied to vss until the
        bias current is up, then the amplifier itself holds it low until the
        extractor starts, and a bleed on the extractor's input current, which
-       fades over about 100 us, brings vth and VREF up into their final values
-       from below. No clamp or rate limit on VREF is needed.
+       fades over about 100 us, holds vth and VREF a little low, so VREF
+       settles into its final value from below. No clamp or rate limit on
+       VREF is needed. The peak stays at or under 6.0 % over 60 mismatch
+       samples.
      - powerup bench at codes 0, 16 and 31 (design notes, section 6);
        rows powerup_overshoot and powerup_overshoot_mismatch
    * - 23
      - The core was estimated at 100 um × 120 um; with the devices as sized it
        is larger.
      - minor
-     - Plan corrected with the drawn area.
+     - Plan corrected with the drawn area: 239 um × 222 um (53 179 um²) with
+       the strong-inversion extractor and the split Miller capacitor.
      - suivet_core.area_um2 of the drawn core
    * - 24
      - CI time with the drawn core and the extracted tc rows.

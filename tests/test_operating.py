@@ -92,3 +92,15 @@ def test_wideband_noise_worst_code(tmp_path, monkeypatch, capsys, first, second)
 def test_wideband_noise_missing_or_short_fails(tmp_path, monkeypatch, capsys, wideband):
     with pytest.raises(SystemExit):
         noise_run(tmp_path, monkeypatch, capsys, wideband)
+
+
+def test_noise_shares_of_a_flat_core(tmp_path):
+    devices = tmp_path / "devices.txt"
+    devices.write_text(
+        "onoise_total.m.xdut.xcore.x0.msky130_fd_pr__nfet_01v8 = 3.0e-06\n"
+        "onoise_total.m.xdut.xcore.x17.msky130_fd_pr__pfet_01v8 = 4.0e-06\n"
+        "onoise_total.m.xdut.xbias.xmp1.msky130_fd_pr__pfet_01v8 = 1.2e-05\n")
+    shares = noise_post.contributions(str(devices))
+    assert shares["xcore"] == pytest.approx(5.0)
+    assert shares["xbias"] == pytest.approx(12.0)
+    assert "other" not in shares

@@ -19,40 +19,52 @@ The blocks are shown below. Every feedback loop closes at the top level through 
           └──────────────┴── ib_buf ──► suivet_buffer ◄───────┘
                                           inp    out ──► vref ──► 5 pF MIM + switched 1 pF
 
-The start-up kicks the bias source until its current passes about half of its nominal value, holds the amplifier's output at vss until the bias is up, and bleeds part of the extractor's current for about 100 us, so VREF comes up into its final value from below.
+The start-up kicks the bias source until its current passes about half of its nominal value and holds the amplifier's output at vss until the bias is up. It then bleeds part of the extractor's current for about 100 us, which holds VREF some tens of millivolts low while the amplifier's loop takes hold, so the peak of VREF stays within 10 % of its final value and VREF settles into that value from below as the bleed fades.
 
 ## 2. Results
 
-The table below gives each row of the specification at the typical corner (tt, 1.8 V, 27 °C) and its worst value over the tt, slow (ss, 1.62 V, −20 °C) and fast (ff, 1.98 V, 85 °C) corners. Every figure comes from the schematic with estimated wire loads, in the run `signoff run signoff/suivet.toml` of the commit that added this table (verdict SIGNOFF OPEN); no layout is drawn and no model is built yet. The TC rows hold 20 fixed-seed mismatch samples at each corner.
+The table below gives each row of the specification and of the project. Typ is the typical corner (tt, 1.8 V, 27 °C); Min and Max run over tt, the slow corner (ss, 1.62 V, −20 °C) and the fast corner (ff, 1.98 V, 85 °C), and over 20 fixed-seed mismatch samples at each corner where the conditions say so. Every figure comes from the run `signoff run signoff/suivet.toml` of commit 3badb8d (verdict SIGNOFF OPEN), with the core (suivet_vth, suivet_adda, suivet_trim) extracted from its layout and the bias source, start-up and follower as schematics with estimated wire loads. No model is built yet.
 
-| Row | Limit | tt | Worst, corner | Netlist | Status |
-|---|---|---|---|---|---|
-| VREF at mid-scale code (vref_typical) | 0.70 to 0.80 V | 0.7771 V | | schematic | met |
-| VREF at every corner (vref_every_corner) | 0.65 to 0.85 V | 0.7771 V | 0.7913 V, slow | schematic | met |
-| TC after trim (tc_trimmed) | ≤ 75 ppm/°C | 33.5 ppm/°C | 33.5 ppm/°C, slow | schematic core | met on the schematic; the extracted core is pending |
-| TC stretch (tc_trimmed_stretch) | ≤ 30 ppm/°C | 33.5 ppm/°C | 33.5 ppm/°C, slow | schematic core | missed (stretch) |
-| PSRR at 100 Hz (psrr_100hz) | ≥ 30 dB | 44.4 dB | 43.4 dB, slow | schematic core | met on the schematic; the extracted core is pending |
-| Output noise 0.1 to 10 Hz, worst code (noise_0p1_10hz) | ≤ 50 uVrms | 26.3 uVrms | 27.5 uVrms, fast | schematic | met |
-| Noise stretch (noise_stretch) | ≤ 20 uVrms | 26.3 uVrms | 27.5 uVrms, fast | schematic | missed (stretch) |
-| Supply current (supply_current) | ≤ 8 uA | 6.24 uA | | schematic | met |
-| Start-up error at 200 us (startup) | ≤ 1 % | 0 % | 1.5e-7 %, fast | schematic | met |
-| Phase margin, every loop, codes 0 and 31 (phase_margin) | ≥ 50° | 64.2° | 62.8°, fast | schematic | met |
-| Model against transistors (model_agreement) | ≤ 1 mV | | | model | not built, pending |
+| Parameter | Conditions | Min | Typ | Max | Unit | Limit | Status |
+|---|---|---|---|---|---|---|---|
+| VREF (vref_typical, vref_every_corner) | code 16, end of a connect phase | 0.7161 | 0.7287 | 0.7435 | V | 0.70 to 0.80 at tt, 0.65 to 0.85 | met |
+| VREF with mismatch (vref_mismatch) | code 16, 60 samples | 0.7006 | | 0.7548 | V | 0.65 to 0.85 | met |
+| TC after trim (tc_trimmed) | box, −20 to 85 °C, 60 samples | 17.2 | | 28.1 | ppm/°C | ≤ 75 | met |
+| TC stretch (tc_trimmed_stretch) | as above | 17.2 | | 28.1 | ppm/°C | ≤ 30 | met (stretch) |
+| TC at code 16, untrimmed (tc_midscale_ppm) | box, 60 samples | 52.0 | | 67.9 | ppm/°C | none | recorded |
+| TC at code 0, untrimmed (tc_untrimmed_ppm) | box, 60 samples | 210.8 | | 225.8 | ppm/°C | none | recorded |
+| PSRR at 100 Hz (psrr_100hz) | worst of codes 0, 16, 31 | 33.4 | 33.6 | 34.1 | dB | ≥ 30 | met |
+| Noise 0.1 to 10 Hz (noise_0p1_10hz) | worst of 32 codes (code 31), estimate | 37.0 | 40.0 | 43.8 | uVrms | ≤ 50 | met |
+| Noise stretch (noise_stretch) | as above | 37.0 | 40.0 | 43.8 | uVrms | ≤ 20 | missed (stretch) |
+| Wideband noise (vn_wideband_uvrms) | 0.1 Hz to 10 MHz, worst of codes 16, 31, estimate | 368 | 436 | 508 | uVrms | none | recorded |
+| Supply current (supply_current) | settled, tt only | | 6.28 | | uA | ≤ 8 | met |
+| Start-up error at 200 us (startup) | code 16, 10 us ramp | | 0.001 | 0.023 | % | ≤ 1 | met |
+| Start-up error with mismatch (startup_mismatch) | 60 samples | | | 0.35 | % | ≤ 1 | met |
+| Start at slow process and 1.98 V (startup_slow_high_supply) | code 16 | | | 0.59 | % | ≤ 1 | met |
+| Start from a low bias current (startup_from_low_current) | error at 200 us | | 1.5e-5 | 4.8e-4 | % | ≤ 1 | met |
+| Power-up overshoot (powerup_overshoot) | code 16 | 1.5 | 4.5 | 4.5 | % | ≤ 10 | met |
+| Overshoot with mismatch (powerup_overshoot_mismatch) | 60 samples | 1.3 | | 6.0 | % | ≤ 10 | met |
+| Phase margin (phase_margin) | every loop, codes 0 and 31, 6 pF | 55.4 | 56.1 | | ° | ≥ 50 | met |
+| Model against transistors (model_agreement) | | | | | mV | ≤ 1 | not built, pending |
 
-The extractor has since moved to strong inversion (Suivet design notes, section 5), and this table waits for the next whole sign-off run. The noise is an estimate from .noise on the static circuit in the connect phase, since ngspice has no periodic noise analysis. It is the worst over all 32 codes, which is code 31 at every corner; there the amplifier gives 19.7 uVrms, the bias 12.1, the follower 9.9, the extractor 6.5 and the trim mirror 3.8 (tt). The TC rows trim every corner and sample with the trim function before the box is taken. At code 0 the box TC lies between 199 and 223 ppm/°C and the 27 to 85 °C slope between 12.3 and 12.9 mV over the 60 samples, and the trim picks codes 16 and 17. VREF against temperature at five codes and the power-up transient at code 16 are shown below, both from the tt schematic (made by `make plots`, tools/plot_curves.py). The short spikes after start are the 1 pF sampling capacitor being connected every 10 us.
+The noise is an estimate from .noise on the static circuit in the connect phase, since ngspice has no periodic noise analysis. It is worst at code 31 at every corner. There the drawn core gives 25.6 to 31.4 uVrms, the bias source 25.0 to 28.7 uVrms through the extractor, which moves 0.16 to 0.23 V per unit of ln I_B in strong inversion, and the follower 9.5 to 10.5 uVrms. The wideband figure is what one SAR sample sees, and no row holds it. The trim reads VREF at 27 and 85 °C at code 0, where the slope lies between 10.9 and 12.0 mV over the 60 samples, and picks code 11 (1 sample), 12 (25) or 13 (34). The design notes record the crossings of process, supply and temperature (section 2), which held every row.
+
+The core configuration, `signoff run signoff/suivet_core.toml` of the same commit, passes DRC, LVS and the extraction, catches the planted layout fault, and ends SIGNOFF OPEN. Its one row, the TC after trim, is met by the extracted core in every sample (17.2 to 28.1 ppm/°C), but signoff holds it open because the bench runs the whole reference and the bias source, start-up and follower are not drawn.
+
+VREF against temperature at five codes (tt schematic) and the power-up transient at code 16 (tt, extracted core) are shown below, both made by `make plots` (tools/plot_curves.py). The short spikes after start are the 1 pF sampling capacitor being connected every 10 us.
 
 ![VREF against temperature](doc/vref_temperature.png)
 ![Power-up](doc/powerup.png)
 
-The three loops (bias, amplifier, follower) have their margins at codes 0 and 31 listed below for tt.
+The three loops (bias, amplifier, follower) have their margins at codes 0 and 31 listed below for tt, from the same run.
 
 | Loop | Code 0 | Code 31 |
 |---|---|---|
-| bias source | 67.7° | 67.7° |
-| asymmetric amplifier | 64.2° | 67.8° |
-| follower | 74.9° | 70.6° |
+| bias source | 56.1° | 56.1° |
+| asymmetric amplifier | 68.7° | 57.7° |
+| follower | 71.8° | 65.7° |
 
-The core (suivet_vth, suivet_adda and suivet_trim) is drawn by a Magic script on the kit's device generators. It passes DRC and LVS in `signoff run signoff/suivet_core.toml --only drc,lvs` and measures 239 um × 222 um (53 179 um²). The picture below is made by `make layout-plot` (tools/plot_layout.py).
+The core is drawn by a Magic script (layout/suivet_core.tcl) on the kit's device generators, with the trim mirror as one common-centroid array inside a ring of dummies, the amplifier's bias units interdigitated in one row, the asymmetric pair common-centroid about its shared source and the extractor's stacks interleaved. It measures 239 um × 222 um (suivet_core.area_um2 = 53 179 um²). The picture below is made by `make layout-plot` (tools/plot_layout.py).
 
 ![Core layout](doc/layout.png)
 
