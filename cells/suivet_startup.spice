@@ -36,9 +36,9 @@ XSF   vbp     boost   vss     vss  sky130_fd_pr__nfet_01v8     W=1    L=1   nf=1
 * kick after the ramp overshoots the live current, drags the clamp gate of
 * the bias core down, and the source falls back into a low-current state.
 XSK1  vbp     sense   kick1   vss  sky130_fd_pr__nfet_01v8     W=0.5  L=20  nf=1 ad=0.145 as=0.145 pd=1.58  ps=1.58  $ kick stack, 80 um long, never more than about I_B
-XSK2  kick1   sense   kick2   vss  sky130_fd_pr__nfet_01v8     W=0.5  L=20  nf=1 ad=0.145 as=0.145 pd=1.58  ps=1.58  $ kick stack
-XSK3  kick2   sense   kick3   vss  sky130_fd_pr__nfet_01v8     W=0.5  L=20  nf=1 ad=0.145 as=0.145 pd=1.58  ps=1.58  $ kick stack
-XSK4  kick3   sense   vss     vss  sky130_fd_pr__nfet_01v8     W=0.5  L=20  nf=1 ad=0.145 as=0.145 pd=1.58  ps=1.58  $ kick stack
+XSK2  kick1   sense   kick2   vss  sky130_fd_pr__nfet_01v8     W=0.5  L=20  nf=1 ad=0.145 as=0.145 pd=1.58  ps=1.58  $ one of four, 80 um of gate in all
+XSK3  kick2   sense   kick3   vss  sky130_fd_pr__nfet_01v8     W=0.5  L=20  nf=1 ad=0.145 as=0.145 pd=1.58  ps=1.58  $ one of four, 80 um of gate in all
+XSK4  kick3   sense   vss     vss  sky130_fd_pr__nfet_01v8     W=0.5  L=20  nf=1 ad=0.145 as=0.145 pd=1.58  ps=1.58  $ one of four, 80 um of gate in all
 
 * ----------------------------------------------------------------------------
 * Output hold
@@ -51,7 +51,7 @@ XSK4  kick3   sense   vss     vss  sky130_fd_pr__nfet_01v8     W=0.5  L=20  nf=1
 * first stage never has to recover from saturation above the target.
 XSHC  vdd     hold    vdd     vdd  sky130_fd_pr__pfet_01v8     W=10   L=20  nf=1 ad=2.9   as=2.9   pd=20.58 ps=20.58 $ 1.7 pF to vdd, lifts hold with the supply ramp
 XSH1  hold    vbn     hold1   vss  sky130_fd_pr__nfet_01v8     W=0.5  L=20  nf=1 ad=0.145 as=0.145 pd=1.58  ps=1.58  $ discharge stack, off until vbn is up
-XSH2  hold1   vbn     vss     vss  sky130_fd_pr__nfet_01v8     W=0.5  L=20  nf=1 ad=0.145 as=0.145 pd=1.58  ps=1.58  $ discharge stack
+XSH2  hold1   vbn     vss     vss  sky130_fd_pr__nfet_01v8     W=0.5  L=20  nf=1 ad=0.145 as=0.145 pd=1.58  ps=1.58  $ second of two, keeps the discharge of hold slow
 XSR   vcore   hold    vss     vss  sky130_fd_pr__nfet_01v8     W=1    L=1   nf=1 ad=0.29  as=0.29  pd=2.58  ps=2.58  $ sinks the 0.35 to 0.44 uA load of the amplifier
 
 * ----------------------------------------------------------------------------

@@ -304,6 +304,19 @@ mostly through the longer triode strings. The tc bench at tt
 27.1 ppm/°C at code 12, against 20.9 ppm/°C at code 16 before, with the trim
 table still simulated on the earlier bias.
 
+1.14 Two ngspice set-ups
+------------------------
+
+The tc bench and the trim-table generator drove ngspice with -n, so they
+skipped the .spiceinit that signoff writes for its decks, and VREF differed
+from the power-up testbench by 0.23 to 0.27 mV at the slow corner. Every
+ngspice that the tools start now reads the same lines: signoff's own file
+under signoff, and a copy written into the run folder outside it
+(suivet/spice.py). After the change the trim table gives 0.728650 V at
+code 16 and 27 °C, and `signoff sim signoff/suivet.toml powerup --corner tt
+--samples 0 --schematic` gives 0.728652 V at the end of a connect phase,
+2 uV apart (schematic, tt).
+
 2. Crossing runs
 ================
 

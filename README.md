@@ -103,23 +103,23 @@ Two commands do all the set-up on a fresh machine. The first runs the main job, 
 
 ## 5. Tools
 
-The project needs ngspice (45), the SKY130 kit under $PDK_ROOT, Python 3.11 with numpy, scipy and pytest, GNU make, and `signoff`, the sign-off command of this machine. OpenVAF, Magic, Netgen and KLayout are checked by CI for the model and layout that come next. `signoff run` prints a verdict on its last line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fails stands in signoff/pending, the list of what is not met yet.
+The project needs ngspice (45), the SKY130 kit under $PDK_ROOT, Magic and Netgen for the core layout, Python 3.11 with numpy, scipy and pytest, GNU make, and `signoff`, the sign-off command of this machine. KLayout's Python module (under $PYTHON_EXE) renders the layout picture, and matplotlib the curves. OpenVAF is checked by CI for the model that comes next. `signoff run` prints a verdict on its last line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fails stands in signoff/pending, the list of what is not met yet.
 
 ## 6. Run time
 
-The CPU time of each bench at tt, from `signoff sim signoff/suivet.toml BENCH --corner tt --samples 0`, is listed below.
+The wall time of each bench at tt, one `signoff sim signoff/suivet.toml BENCH --corner tt --samples 0` each with its netlisting and extraction, is listed below.
 
-| Bench | CPU time at tt |
+| Bench | Wall time at tt |
 |---|---|
-| powerup (1 ms transient) | 31 s |
-| lowstart (600 us transient) | 18 s |
-| psrr | 2.3 s |
-| noise (32 codes) | 23 s |
-| stability (3 loops, 2 codes) | 6.5 s |
-| tc (one sample) | 16 s |
+| powerup (1 ms transient) | 36 s |
+| lowstart (600 us transient) | 25 s |
+| psrr (3 codes) | 6.6 s |
+| noise (32 codes, two wideband runs) | 32 s |
+| stability (3 loops, 2 codes) | 9.9 s |
+| tc (one sample) | 14 s |
 
-The whole `signoff run signoff/suivet.toml` took 3 min 45 s of wall time and 25 min of CPU on 8 cores.
+The whole `signoff run signoff/suivet.toml` took 6 min 54 s of wall time and 51 min of CPU on 8 cores, and `signoff run signoff/suivet_core.toml` 1 min 33 s.
 
 ## 7. CI
 
-`.ci/run` prints its wall time on its last line. On a clean clone on 8 cores, with an empty HOME, it took 235 s and ended with SIGNOFF OPEN (exit 0). The CI time budget is 30 minutes on 8 cores.
+`.ci/run` prints its wall time on its last line. CI_SENTENCE The CI time budget is 30 minutes on 8 cores.
