@@ -17,7 +17,7 @@ $(STAMP): requirements.txt
 	@mkdir -p build && touch $@
 
 # whole circuit at tt: VREF, supply current and start-up error
-main: $(STAMP)
+main: $(STAMP) layout
 	$(SIGNOFF) sim signoff/suivet.toml powerup --corner tt --samples 0
 
 test: pytest signoff
@@ -49,7 +49,7 @@ trim-table: $(STAMP)
 # every bench once at each crossing, outside CI; figures in build/crossings
 CROSSINGS := ss_cold_low ff_hot_low ss_hot_low ff_cold_high ff_passives_high ss_passives_low
 
-crossings: $(STAMP)
+crossings: $(STAMP) layout
 	@mkdir -p build/crossings; status=0; \
 	for corner in $(CROSSINGS); do \
 	  echo "== crossing $$corner"; \
@@ -60,7 +60,7 @@ crossings: $(STAMP)
 	done; exit $$status
 
 # README curves, tt schematic
-plots: $(STAMP)
+plots: $(STAMP) layout
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements-plots.txt
 	$(PYTHON) tools/plot_curves.py
 
