@@ -122,4 +122,4 @@ The whole `signoff run signoff/suivet.toml` took 6 min 54 s of wall time and 51 
 
 ## 7. CI
 
-`.ci/run` prints its wall time on its last line. On a clean clone of commit a8266f5 on 8 cores, with an empty HOME, it took 511 s: pytest passed 83 tests, and both `signoff run signoff/suivet.toml` and `signoff run signoff/suivet_core.toml` ended with SIGNOFF OPEN (exit 0). The CI time budget is 30 minutes on 8 cores.
+`.ci/run` prints its wall time on its last line. On a clean clone of commit 9a04d8a on 8 cores, with an empty HOME, it took 530 s: pytest passed 83 tests, and both `signoff run signoff/suivet.toml` and `signoff run signoff/suivet_core.toml` ended with SIGNOFF OPEN (exit 0). The CI time budget is 30 minutes on 8 cores.
