@@ -81,8 +81,8 @@ XMW2_32 ptat       ptat       vss     vss sky130_fd_pr__nfet_01v8_lvt W=40    L=
 * Feedback clamp
 * ----------------------------------------------------------------------------
 * The clamp device is a long stack in strong inversion with its gate near
-* vbn. The drains of XMP1 and XMP2 differ by up to 0.26 V over the corners,
-* the most at 85 C.
+* vbn. The drains of XMP1 and XMP2 differ by up to 0.27 V over the corners
+* and crossings, the most at 85 C.
 XMN0a   vbp        loop_sense clamp_a vss sky130_fd_pr__nfet_01v8     W=0.5   L=20     nf=1 ad=0.145  as=0.145  pd=1.58   ps=1.58   $ clamp stack, W/L 1/120 for VGS near vbn
 XMN0b   clamp_a    loop_sense clamp_b vss sky130_fd_pr__nfet_01v8     W=0.5   L=20     nf=1 ad=0.145  as=0.145  pd=1.58   ps=1.58   $ no model above L 20, so a stack of three
 XMN0c   clamp_b    loop_sense vss     vss sky130_fd_pr__nfet_01v8     W=0.5   L=20     nf=1 ad=0.145  as=0.145  pd=1.58   ps=1.58   $ no model above L 20, so a stack of three
