@@ -27,7 +27,7 @@ XMP6    ib_buf     vbp        vdd     vdd sky130_fd_pr__pfet_01v8     W=40    L=
 * temperature law of I_B: W/L 0.3 gives about T^0.5. XMN3, XMN2 and XMW1 keep
 * their size. The start-up copies XMN3 and XMW1 at a quarter scale, and larger
 * gates on vbn cost the bias loop more margin than their noise is worth.
-XMN3    loop_drive vbn        left    vss sky130_fd_pr__nfet_01v8     W=6     L=20     nf=1 ad=1.74   as=1.74   pd=12.58  ps=12.58  $ 120 um2 for flicker, IC about 1 for the T^0.5 law
+XMN3    loop_drive vbn        left    vss sky130_fd_pr__nfet_01v8     W=6     L=20     nf=1 ad=1.74   as=1.74   pd=12.58  ps=12.58  $ 120 um2 for flicker, IC about 1 sets I_B near T^0.5 (T^0.46 at tt)
 XMW1    left       left       vss     vss sky130_fd_pr__nfet_01v8_lvt W=40    L=2      nf=1 ad=11.6   as=11.6   pd=80.58  ps=80.58  $ IC about 0.05, weak inversion for nU_T ln N
 XMN2    vbn        vbn        right   vss sky130_fd_pr__nfet_01v8     W=6     L=20     nf=1 ad=1.74   as=1.74   pd=12.58  ps=12.58  $ 120 um2, matched to XMN3
 
@@ -37,11 +37,11 @@ XMN2    vbn        vbn        right   vss sky130_fd_pr__nfet_01v8     W=6     L=
 XMNR1a  right      vbn        tr1a    vss sky130_fd_pr__nfet_01v8     W=2     L=15.9   nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ W/L 2/31.8 in all, sets I_B at 200 nA
 XMNR1b  tr1a       vbn        tr1b    vss sky130_fd_pr__nfet_01v8     W=2     L=15.9   nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ 254 um2 in all, for flicker
 XMNR1c  tr1b       vbn        tr1c    vss sky130_fd_pr__nfet_01v8     W=2     L=15.9   nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ no model above L 20, so strings
-XMNR1d  tr1c       vbn        ptat    vss sky130_fd_pr__nfet_01v8     W=2     L=15.9   nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ end of the first string
-XMNR2a  right      vbn        tr2a    vss sky130_fd_pr__nfet_01v8     W=2     L=15.9   nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ second string
-XMNR2b  tr2a       vbn        tr2b    vss sky130_fd_pr__nfet_01v8     W=2     L=15.9   nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ second string
-XMNR2c  tr2b       vbn        tr2c    vss sky130_fd_pr__nfet_01v8     W=2     L=15.9   nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ second string
-XMNR2d  tr2c       vbn        ptat    vss sky130_fd_pr__nfet_01v8     W=2     L=15.9   nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ second string
+XMNR1d  tr1c       vbn        ptat    vss sky130_fd_pr__nfet_01v8     W=2     L=15.9   nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ one of four in series, L 15.9 sets I_B at tt
+XMNR2a  right      vbn        tr2a    vss sky130_fd_pr__nfet_01v8     W=2     L=15.9   nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ second string of four, doubles the area for flicker
+XMNR2b  tr2a       vbn        tr2b    vss sky130_fd_pr__nfet_01v8     W=2     L=15.9   nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ one of four in series, as the first string
+XMNR2c  tr2b       vbn        tr2c    vss sky130_fd_pr__nfet_01v8     W=2     L=15.9   nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ one of four in series, as the first string
+XMNR2d  tr2c       vbn        ptat    vss sky130_fd_pr__nfet_01v8     W=2     L=15.9   nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ one of four in series, as the first string
 
 * Pair, ratio 32
 XMW2_1  ptat       ptat       vss     vss sky130_fd_pr__nfet_01v8_lvt W=40    L=2      nf=1 ad=11.6   as=11.6   pd=80.58  ps=80.58  $ one of 32 units, ratio N of the pair

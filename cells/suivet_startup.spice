@@ -23,7 +23,7 @@ XSD   sense   vbn     vbp     vdd  sky130_fd_pr__pfet_01v8     W=0.5  L=20  nf=1
 * ----------------------------------------------------------------------------
 * Kicks
 * ----------------------------------------------------------------------------
-* The fast kick pulls the 17 pF of vbp down during the supply ramp, while the
+* The fast kick pulls the about 27 pF of vbp down during the supply ramp, while the
 * ramp still lifts the clamp gate through its MIM capacitor. Its detector is
 * fed from vbp, not vdd, so it only drives boost while vbp sits a threshold
 * above vbn (under a few nA) and draws nothing at the live point.

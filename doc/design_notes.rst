@@ -725,8 +725,8 @@ sense up in the zero-current state, where the copy and the replica both
 carry nothing.
 
 The fast kick (XSBP, XSBN, XSF) drives an nfet_01v8 W 1 L 1 on vbp only while
-vbp sits a threshold above vbn, that is below a few nA. It moves the 17 pF of
-gate capacitance on vbp within the supply ramp, so the follower is biased
+vbp sits a threshold above vbn, that is below a few nA. It moves the gate capacitance
+on vbp (about 27 pF since the bias legs grew, 17 pF before) within the supply ramp, so the follower is biased
 before its unbiased output stage can pull VREF up with the supply.
 
 The hold capacitor of node hold rises with the supply and is discharged from
