@@ -8,7 +8,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STAMP   := build/.requirements
 
-.PHONY: all main test pytest signoff trim-table blocks plots crossings layout layout-plot clean
+.PHONY: all main test pytest signoff model yield trim-table blocks plots crossings layout layout-plot clean
 
 all: main
 
@@ -17,16 +17,16 @@ $(STAMP): requirements.txt
 	@mkdir -p build && touch $@
 
 # whole circuit at tt: VREF, supply current and start-up error
-main: $(STAMP) layout
+main: $(STAMP) layout model
 	$(SIGNOFF) sim signoff/suivet.toml powerup --corner tt --samples 0
 
-test: pytest signoff
+test: model pytest signoff
 
 pytest: $(STAMP)
 	$(PYTHON) -m pytest -q -rx tests
 
 # every configuration; SIGNOFF OPEN passes, FAIL and ERROR stop the build
-signoff: $(STAMP) layout
+signoff: $(STAMP) layout model
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  echo "== $(SIGNOFF) run $$config"; \
@@ -42,6 +42,18 @@ signoff: $(STAMP) layout
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
 
+# Verilog-A model, compiled for ngspice
+model: build/model/suivet.osdi
+
+build/model/suivet.osdi: model/suivet.va
+	@mkdir -p build/model
+	openvaf model/suivet.va -o $@
+
+# trim yield over 200 parts a corner on the model, outside CI; the record
+# goes to doc/trim_yield.rst
+yield: $(STAMP) layout model
+	$(PYTHON) tools/trim_yield.py
+
 # simulated table of the trim function, tt schematic
 trim-table: $(STAMP)
 	$(PYTHON) tools/make_trim_table.py
@@ -49,7 +61,7 @@ trim-table: $(STAMP)
 # every bench once at each crossing, outside CI; figures in build/crossings
 CROSSINGS := ss_cold_low ff_hot_low ss_hot_low ff_cold_high ff_passives_high ss_passives_low
 
-crossings: $(STAMP) layout
+crossings: $(STAMP) layout model
 	@mkdir -p build/crossings; status=0; \
 	for corner in $(CROSSINGS); do \
 	  echo "== crossing $$corner"; \
@@ -60,7 +72,7 @@ crossings: $(STAMP) layout
 	done; exit $$status
 
 # README curves, tt schematic
-plots: $(STAMP) layout
+plots: $(STAMP) layout model
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements-plots.txt
 	$(PYTHON) tools/plot_curves.py
 

@@ -47,14 +47,20 @@ CELLS = ["suivet_bias", "suivet_startup", "suivet_vth", "suivet_adda", "suivet_t
          "suivet_core", "suivet_buffer"]
 
 
-def write_schematic_deck(path, process="tt", vdd=1.8):
-    """Deck on the kit's models and the schematic cells, outside sign-off."""
-    header = os.path.join(os.path.dirname(path), "schematic_header.spice")
+def write_schematic_header(folder, process="tt", vdd=1.8, cells=True):
+    """Kit models and schematic cells in one include, outside sign-off."""
+    header = os.path.join(folder, "schematic_header.spice" if cells else "kit_header.spice")
     lines = [f".lib {KIT} {process}", f".param vdd={vdd}", ".temp 27"]
-    lines += [f".include {os.path.join(ROOT, 'cells', cell + '.spice')}" for cell in CELLS]
+    if cells:
+        lines += [f".include {os.path.join(ROOT, 'cells', cell + '.spice')}" for cell in CELLS]
     with open(header, "w") as handle:
         handle.write("\n".join(lines) + "\n")
-    write_deck(path, [header])
+    return header
+
+
+def write_schematic_deck(path, process="tt", vdd=1.8):
+    """Deck on the kit's models and the schematic cells, outside sign-off."""
+    write_deck(path, [write_schematic_header(os.path.dirname(path), process, vdd)])
 
 
 class StaticReference:

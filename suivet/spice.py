@@ -25,16 +25,24 @@ class SpiceError(RuntimeError):
     pass
 
 
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+MODEL = os.path.join(ROOT, "build", "model", "suivet.osdi")
+
+
 def environment(folder):
     """Environment that gives every ngspice the .spiceinit of signoff's decks.
 
-    Under signoff SPICE_USERINIT_DIR already points at its .spiceinit. Outside
-    it, the same lines are written into the run folder.
+    Under signoff SPICE_USERINIT_DIR already points at its .spiceinit, which
+    loads the compiled model. Outside it, the same lines are written into the
+    run folder, with the model when it has been built.
     """
     variables = dict(os.environ)
     if not variables.get("SPICE_USERINIT_DIR"):
+        lines = SPICEINIT
+        if os.path.exists(MODEL):
+            lines += f"osdi {MODEL}\n"
         with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-            handle.write(SPICEINIT)
+            handle.write(lines)
         variables["SPICE_USERINIT_DIR"] = folder
     return variables
 
