@@ -59,10 +59,11 @@ crossings: $(STAMP) layout
 	  grep -E "^(powerup|lowstart|psrr|noise|stability|tc) $$corner:|^row " build/crossings/$$corner.log; \
 	done; exit $$status
 
-# README curves, tt schematic
+# README and datasheet curves; the tc runs take some minutes on two cores
 plots: $(STAMP) layout
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements-plots.txt
 	$(PYTHON) tools/plot_curves.py
+	$(PYTHON) tools/plot_datasheet.py
 
 # block testbenches with ideal neighbours, outside sign-off
 blocks:

@@ -1,0 +1,635 @@
+=====================================
+Suivet datasheet
+=====================================
+
+1. Description
+==============
+
+Suivet is a voltage reference of about 0.73 V for the ECG front end of a
+wearable patch on SKY130. It contains no resistor and is built from
+nfet_01v8, nfet_01v8_lvt and pfet_01v8 only. It runs from 1.62 to 1.98 V and
+draws 6.28 uA at 1.8 V and 27 °C.
+
+The output is the threshold voltage of an nfet_01v8 plus a weighted PTAT
+term::
+
+    VREF = VTH(T) + A(code) · VPTAT(T)
+
+A self-cascode extractor in strong inversion gives the threshold voltage. An
+asymmetric amplifier adds the PTAT term, which is the gate-source difference
+of one asymmetric pair biased by a current proportional to µT². The weight A
+is the gain of a 5-bit binary-weighted PMOS mirror that moves current between
+the two sides of the pair, so a higher trim code lowers the PTAT term. The
+extractor's output sits about 1 V above vss and rises with temperature, so
+the pair is reversed and its term falls with temperature. A trim at two
+temperatures picks the code that gives the flattest VREF. A two-stage
+follower with an nfet_01v8_lvt input pair drives the pin.
+
+The blocks are shown below. Every loop closes at the top level through a
+pair of ports. The extractor, the amplifier and the trim mirror form the
+drawn core, suivet_core. The bias source, the start-up and the follower are
+schematics with estimated wire loads.
+
+::
+
+    vdd ──┬──────────────┬─────────────────────────────────────────────┐
+          │              │                suivet_core (drawn)          │
+     suivet_startup   suivet_bias ── ib_vth ──► suivet_vth ── vth ──┐   │
+          │ (vbn, vbp,   │  µT² bias                                ▼   │
+          │  vcore,      ├── ib_adda ──────────────► suivet_adda ◄── suivet_trim ◄── trim[4:0]
+          │  ib_vth)     │                              vcore │ fb
+          └──────────────┴── ib_buf ──► suivet_buffer ◄───────┘
+                                          inp    out ──► vref ──► 5 pF MIM + switched 1 pF
+
+The start-up kicks the bias source until its current passes about half of
+its nominal value, and holds the amplifier's output at vss until the bias is
+up. It then bleeds part of the extractor's input current for about 100 us,
+so VREF rises into its final value from below.
+
+2. Pins
+=======
+
+The pins of the top cell, suivet, are listed below in netlist order.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 15 65
+
+   * - Pin
+     - Direction
+     - Function
+   * - vdd
+     - supply
+     - 1.62 to 1.98 V
+   * - vss
+     - supply
+     - ground
+   * - trim0 … trim4
+     - input
+     - trim code as static CMOS levels on vdd, trim4 the most significant
+       bit
+   * - vref
+     - output
+     - reference voltage, for a load of up to 6 pF including a switched 1 pF
+       sampling capacitor
+
+3. Electrical characteristics
+=============================
+
+Typ is the typical corner (tt, 1.8 V, 27 °C). Min and Max run over tt, the
+slow corner (ss, 1.62 V, −20 °C, passives high) and the fast corner (ff,
+1.98 V, 85 °C, passives low), and over 20 fixed-seed mismatch samples at each
+corner where the conditions name samples. VREF is read at the end of a
+connect phase of the switched load. A source of "extracted" means that the
+core is simulated from its extracted layout and the bias source, start-up
+and follower as schematics.
+
+Most figures come from ``signoff run signoff/suivet.toml`` of commit 3badb8d
+and are kept as that run gave them. The cells and the layout have changed in
+their comments only since then. The trimmed VREF comes from the tc runs of
+section 4.2. The figures are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 17 21 8 8 8 7 9 22
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source
+     - Run
+   * - VREF
+     - code 16
+     - 0.7161
+     - 0.7287
+     - 0.7435
+     - V
+     - extracted
+     - ``signoff run signoff/suivet.toml``, 3badb8d
+   * - VREF with mismatch
+     - code 16, 60 samples
+     - 0.7006
+     -
+     - 0.7548
+     - V
+     - extracted
+     - ``signoff run signoff/suivet.toml``, 3badb8d
+   * - VREF after trim
+     - trimmed code, 25 °C, static circuit, 60 samples
+     - 0.7197
+     -
+     - 0.7638
+     - V
+     - extracted
+     - ``signoff sim signoff/suivet.toml tc --samples 20`` at each corner,
+       1225575
+   * - TC after trim
+     - box, −20 to 85 °C, 60 samples
+     - 17.2
+     -
+     - 28.1
+     - ppm/°C
+     - extracted
+     - ``signoff run signoff/suivet.toml``, 3badb8d
+   * - TC at code 16, untrimmed
+     - box, −20 to 85 °C, 60 samples
+     - 52.0
+     -
+     - 67.9
+     - ppm/°C
+     - extracted
+     - ``signoff run signoff/suivet.toml``, 3badb8d
+   * - TC at code 0, untrimmed
+     - box, −20 to 85 °C, 60 samples
+     - 210.8
+     -
+     - 225.8
+     - ppm/°C
+     - extracted
+     - ``signoff run signoff/suivet.toml``, 3badb8d
+   * - PSRR at 100 Hz
+     - worst of codes 0, 16 and 31
+     - 33.4
+     - 33.6
+     - 34.1
+     - dB
+     - extracted
+     - ``signoff run signoff/suivet.toml``, 3badb8d
+   * - Noise, 0.1 to 10 Hz
+     - worst of the 32 codes (code 31), estimate from .noise
+     - 37.0
+     - 40.0
+     - 43.8
+     - uVrms
+     - extracted
+     - ``signoff run signoff/suivet.toml``, 3badb8d
+   * - Wideband noise
+     - 0.1 Hz to 10 MHz, worst of codes 16 and 31, estimate from .noise
+     - 368
+     - 436
+     - 508
+     - uVrms
+     - extracted
+     - ``signoff run signoff/suivet.toml``, 3badb8d
+   * - Supply current
+     - code 16, settled, tt only
+     -
+     - 6.28
+     -
+     - uA
+     - extracted
+     - ``signoff run signoff/suivet.toml``, 3badb8d
+   * - Start-up error
+     - code 16, 200 us after a 10 us supply ramp
+     -
+     - 0.001
+     - 0.023
+     - %
+     - extracted
+     - ``signoff run signoff/suivet.toml``, 3badb8d
+   * - Start-up error with mismatch
+     - as above, 60 samples
+     -
+     -
+     - 0.35
+     - %
+     - extracted
+     - ``signoff run signoff/suivet.toml``, 3badb8d
+   * - Start-up error, slow at 1.98 V
+     - code 16, 200 us after the ramp
+     -
+     -
+     - 0.59
+     - %
+     - extracted
+     - ``signoff run signoff/suivet.toml``, 3badb8d
+   * - Start-up error from a low bias current
+     - 200 us after a held low current is let go
+     -
+     - 1.5e-5
+     - 4.8e-4
+     - %
+     - extracted
+     - ``signoff run signoff/suivet.toml``, 3badb8d
+   * - Power-up overshoot
+     - code 16, peak above the final value
+     - 1.5
+     - 4.5
+     - 4.5
+     - %
+     - extracted
+     - ``signoff run signoff/suivet.toml``, 3badb8d
+   * - Power-up overshoot with mismatch
+     - as above, 60 samples
+     - 1.3
+     -
+     - 6.0
+     - %
+     - extracted
+     - ``signoff run signoff/suivet.toml``, 3badb8d
+   * - Phase margin
+     - every loop, codes 0 and 31, 6 pF on vref
+     - 55.4
+     - 56.1
+     -
+     - °
+     - extracted
+     - ``signoff run signoff/suivet.toml``, 3badb8d
+   * - Core area
+     - suivet_core, 239 um × 222 um
+     -
+     - 53 179
+     -
+     - um²
+     - extracted
+     - ``signoff run signoff/suivet_core.toml``, 3badb8d
+   * - Model against transistors
+     - VREF over −20 to 85 °C at the trimmed code, every corner
+     - MODEL_AGREEMENT_ROW
+     - MODEL_AGREEMENT_ROW
+     - MODEL_AGREEMENT_ROW
+     - mV
+     - model
+     - not run yet
+
+ngspice has no periodic noise analysis, so both noise rows are estimates from
+.noise on the static circuit in the connect phase. The wideband figure is
+what one sample of a SAR converter sees. The trimmed VREF is the value of the
+static circuit (the load held in its connect phase) at 25 °C and at each
+sample's own code.
+
+The margins of the three loops at tt, from the same run, are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Loop
+     - Code 0
+     - Code 31
+   * - Bias source
+     - 56.1°
+     - 56.1°
+   * - Asymmetric amplifier
+     - 68.7°
+     - 57.7°
+   * - Follower
+     - 71.8°
+     - 65.7°
+
+The limits that sign-off holds these figures to are listed below. The
+overshoot row is the project's own, and a stretch row gates nothing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Row
+     - Limit
+     - Status
+   * - VREF, code 16
+     - 0.70 to 0.80 V at tt, 0.65 to 0.85 V
+     - met
+   * - TC after trim
+     - ≤ 75 ppm/°C (stretch ≤ 30)
+     - met, stretch met
+   * - PSRR at 100 Hz
+     - ≥ 30 dB
+     - met
+   * - Noise, 0.1 to 10 Hz
+     - ≤ 50 uVrms (stretch ≤ 20)
+     - met, stretch missed
+   * - Supply current
+     - ≤ 8 uA at tt
+     - met
+   * - Start-up error at 200 us
+     - ≤ 1 %
+     - met
+   * - Phase margin
+     - ≥ 50°
+     - met
+   * - Power-up overshoot
+     - ≤ 10 %
+     - met
+   * - Model against transistors
+     - ≤ 1 mV
+     - open
+
+4. Temperature coefficient
+==========================
+
+Every TC is a box figure over −20 to 85 °C from the tc bench. In each sample
+the bench reads VREF at code 0 at 27 and 85 °C, applies the trim function of
+section 6, and sweeps eight temperatures at code 0, at code 16 and at the
+trimmed code. Process and supply follow the corner, while the temperature is
+swept by the bench. The static circuit is simulated with the core extracted.
+
+4.1 Spread over the corners
+---------------------------
+
+The spread over tt, slow and fast with 20 samples each (60 parts) is listed
+below, from ``signoff run signoff/suivet.toml`` of commit 3badb8d.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 15 15 20
+
+   * - Figure
+     - Min
+     - Max
+     - Unit
+   * - TC at code 0, untrimmed
+     - 210.8
+     - 225.8
+     - ppm/°C
+   * - TC at code 16, untrimmed
+     - 52.0
+     - 67.9
+     - ppm/°C
+   * - TC after trim
+     - 17.2
+     - 28.1
+     - ppm/°C
+   * - Slope at code 0, 27 to 85 °C
+     - 10.9
+     - 12.0
+     - mV
+
+The trim picked code 11 for 1 part, code 12 for 25 and code 13 for 34. The
+trim accepts code-0 slopes from 1.03 to 25.25 mV, so the spread of 10.9 to
+12.0 mV leaves about 10 mV to spare below and 13 mV above. At tt the trim
+table reaches from +220 ppm/°C at code 0 to −343 ppm/°C at code 31 (a
+falling VREF), with its box optimum of 19.75 ppm/°C between codes 12 and 13.
+
+4.2 Each corner
+---------------
+
+The three corners were run again one after another with
+``signoff sim signoff/suivet.toml tc --corner CORNER --samples 20 -j 2 --out
+build/plots/tc_CORNER`` on the cells and layout of commit 1225575, which
+differ from 3badb8d in comments only. These runs are the ones that
+``make plots`` (tools/plot_datasheet.py) makes. Their extremes over the 60
+parts equal those of section 4.1 to the printed digit. The figures of each
+corner are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - TC at code 0 (ppm/°C)
+     - 214.6 to 225.8
+     - 211.0 to 221.9
+     - 210.8 to 222.1
+   * - TC at code 16 (ppm/°C)
+     - 52.0 to 60.1
+     - 54.1 to 61.2
+     - 60.1 to 67.9
+   * - TC after trim (ppm/°C)
+     - 18.3 to 25.1
+     - 19.7 to 26.3
+     - 17.2 to 28.1
+   * - Slope at code 0, 27 to 85 °C (mV)
+     - 11.44 to 11.98
+     - 11.48 to 12.01
+     - 10.92 to 11.47
+   * - Trimmed code (parts)
+     - 12 (3), 13 (17)
+     - 12 (3), 13 (17)
+     - 11 (1), 12 (19)
+   * - VREF after trim, 25 °C (V)
+     - 0.7309 to 0.7529
+     - 0.7418 to 0.7638
+     - 0.7197 to 0.7464
+
+The fast corner moves the untrimmed TC at code 16 up by about 8 ppm/°C and
+its code-0 slope down by about 0.5 mV, so its parts trim one code lower.
+
+5. Typical curves
+=================
+
+.. figure:: vref_temperature.png
+   :alt: VREF against temperature at codes 0, 8, 16, 24 and 31
+
+   VREF against temperature at codes 0, 8, 16, 24 and 31, static circuit at
+   tt and 1.8 V, schematic, from ``make plots`` (tools/plot_curves.py) on
+   commit 1225575.
+
+.. figure:: tc_trim.png
+   :alt: Box TC at code 0, code 16 and after trim, each sample and corner
+
+   Box TC at code 0, at code 16 and after trim for each of 20 mismatch
+   samples at tt, slow and fast, extracted core, from the tc runs of
+   section 4.2.
+
+.. figure:: psrr.png
+   :alt: PSRR against frequency at codes 0, 16 and 31
+
+   PSRR from 1 Hz to 1 MHz at codes 0, 16 and 31, tt, extracted core, from
+   ``make plots`` (tools/plot_datasheet.py). The AC deck is the psrr deck of
+   ``signoff sim signoff/suivet.toml psrr --corner tt --samples 0`` with a
+   wider sweep, on commit 1225575. It gives 33.6, 35.2 and 39.7 dB at 100 Hz,
+   the bench's own figures, 30.2 to 33.9 dB at 1 kHz and 8.7 to 10.9 dB near
+   20 kHz. It rises again to 20 to 23 dB at 50 kHz and falls below 0 dB from
+   about 250 to 900 kHz, to −2.8 dB at 400 kHz (code 16).
+
+.. figure:: noise_density.png
+   :alt: Output noise density at codes 16 and 31
+
+   Output noise density from 0.1 Hz to 1 MHz at codes 16 and 31, tt,
+   extracted core, .noise on the static circuit (an estimate), from the same
+   deck and run as the PSRR curve. Flicker noise dominates up to about
+   100 Hz (17 and 18 uV/√Hz at 1 Hz), and a floor of about 1.4 uV/√Hz holds
+   up to 20 kHz. Integrated from 0.1 to 10 Hz the curves give 37.2 and
+   40.0 uVrms, and from 0.1 Hz to 1 MHz 387 and 425 uVrms.
+
+.. figure:: powerup.png
+   :alt: VREF during power-up at code 16
+
+   Power-up at code 16, tt, supply ramp of 10 us, extracted core, from
+   ``make plots`` (tools/plot_curves.py) on commit 1225575, which runs
+   ``signoff sim signoff/suivet.toml powerup --corner tt --samples 0``. The
+   short downward spikes are the 1 pF sampling capacitor, connected every
+   10 us (section 8.2).
+
+.. figure:: layout.png
+   :alt: Layout of the drawn core
+
+   Drawn core, suivet_core, 239 um × 222 um, from ``make layout-plot``
+   (tools/plot_layout.py) on the GDS that ``make layout`` writes, drawn
+   layout of commit 3badb8d.
+
+6. Trim procedure
+=================
+
+The trim is done once in production. VREF is read at code 0 at two
+temperatures, nominally 27 and 85 °C, and ``suivet.trim.code_from_readings``
+turns the two readings into a code, which is then written into the fuse
+register that drives the trim pins. Code 0 gives every good part its most
+positive TC, so its slope is always positive and a single table maps it to
+a code.
+
+The function works in these steps:
+
+1. Each temperature and reading is checked to be present, numeric and
+   finite, and the hot temperature must lie above the cold one.
+2. The slope is scaled to the span of 27 to 85 °C, in mV, so that readings
+   at other temperatures can be used.
+3. A slope at or below zero is refused.
+4. The slope that the part would have at each code is predicted as its
+   code-0 slope plus the shift of the trim table between code 0 and that
+   code.
+5. The code whose predicted slope lies nearest the target slope is
+   returned, unless the target lies more than half a step beyond code 0 or
+   code 31.
+
+The trim table (suivet/trim_table.py, generated by tools/make_trim_table.py
+with ``make trim-table``) comes from the schematic at tt and 1.8 V. Its slope
+falls with every code, from 11.80 mV at code 0 to −11.52 mV at code 31. The
+target of 1.532 mV is the 27 to 85 °C slope of the box optimum found between
+codes 12 and 13, not zero, because the residual curvature makes the best
+box slightly rising. The accepted code-0 slopes are therefore 1.03 to
+25.25 mV. As an example, tt sample 1 of section 4.2 read 0.814861 V at 27 °C
+and 0.826674 V at 85 °C, a slope of 11.81 mV, and was trimmed to code 13
+with 21.8 ppm/°C.
+
+Every refusal raises ``suivet.trim.TrimError``, a ValueError, with a
+message that names the fault. The cases are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 35 30
+
+   * - Case
+     - Condition
+     - Message
+   * - Missing reading or temperature
+     - the value is None
+     - NAME is missing
+   * - Non-numeric reading or temperature
+     - the value cannot be read as a number
+     - NAME is not a number
+   * - Non-finite reading or temperature
+     - NaN or infinity
+     - NAME is not finite
+   * - Swapped or equal temperatures
+     - hot not above cold
+     - swapped temperatures
+   * - Slope of the wrong sign
+     - slope at or below 0 mV
+     - slope at code 0 is … at or below zero
+   * - Slope below the trim range
+     - slope under 1.03 mV
+     - slope at code 0 is … below the trim range
+   * - Slope beyond the trim range
+     - slope over 25.25 mV
+     - slope at code 0 is … beyond the trim range
+
+6.1 Trim yield
+--------------
+
+TRIM_YIELD_SECTION
+
+7. Behavioural model
+====================
+
+MODEL_SECTION
+
+8. Application notes
+====================
+
+8.1 Load
+--------
+
+The reference is characterised with 5 pF of MIM capacitance holding vref and
+a 1 pF MIM sampling capacitor, switched at 100 kHz by nfet_01v8 switches with
+non-overlapping phases. The sampling capacitor is discharged in one
+half-period and connected to vref in the other. The value to use is the one
+at the end of a connect phase. The transient figures of section 3 are read
+there, and the static ones with the sampling capacitor held connected.
+The load, the 5 pF included, must not exceed 6 pF, since the phase margins
+are set with 6 pF on vref.
+
+8.2 Sampling kick
+-----------------
+
+Each connection of the discharged 1 pF capacitor shares the charge of the
+hold capacitor, so VREF steps down by nearly VREF/6 at the start of every
+connect phase, and the follower restores it within the phase. In the
+power-up run of section 5 (tt, code 16, extracted core) every connection
+from 500 us on pulls VREF from 0.7287 to 0.6158 V, a step of 113 mV. VREF
+then rises to a peak of 0.7395 V and is within 0.1 mV of its end value
+2.7 us after the connection. At the end of the phase it lies 26 uV above the
+static value of 0.72871 V (0.15 LSB of 12 bits), and the excess decays in
+the discharge phase that follows. A converter that samples VREF earlier in
+the phase, or a faster clock, sees a larger error.
+
+8.3 Supply
+----------
+
+The supply may lie anywhere from 1.62 to 1.98 V. The benches feed it through
+10 Ω. PSRR is 33 dB or more up to 300 Hz at every code, so 10 mV of ripple at 100 Hz
+gives about 0.2 mV at vref. Above 1 kHz the rejection falls to about 9 dB
+near 20 kHz, and from about 250 to 900 kHz supply ripple reaches vref
+unattenuated or slightly amplified. The supply must therefore be quiet above
+a few kHz, and above all at the 100 kHz sampling clock and its harmonics.
+
+8.4 Trim pins
+-------------
+
+The trim pins drive the gates of local inverters only, so they draw no
+current once settled. They must be held at static CMOS levels on vdd, since
+a floating or mid-rail pin leaves its switch undefined and its inverter
+conducting. In the benches each pin is driven through 1 kΩ from a source
+held at its final level from the start of the supply ramp. A code that
+changes while the reference runs was not simulated.
+
+8.5 Power-up order
+------------------
+
+The trim code should be valid when the supply ramps. In the benches vdd
+ramps from 0 V in 10 us. The start-up then kicks the bias source, holds the
+amplifier's output at vss until the bias current is up, and bleeds part of
+the extractor's current for about 100 us, so VREF settles into its final
+value from below. The peak stays within 6.0 % above the final value over
+60 parts. VREF is within 0.59 % of its final value 200 us after the start
+of the ramp in every case run, so the converter should not use it earlier.
+
+9. Known limits
+===============
+
+The items below are not met, not yet built or held open by sign-off.
+
+- The stretch row of noise (20 uVrms from 0.1 to 10 Hz) is missed, at
+  43.8 uVrms in the worst case (fast, code 31). The extractor in strong
+  inversion moves VREF by 0.16 to 0.23 V per unit of ln I_B, so the bias
+  source alone gives 25.0 to 28.7 uVrms. Its devices cannot grow further
+  without losing the bias loop's margin or the start, as "Suivet design
+  notes", section 1.13, records.
+- The wideband noise is 368 to 508 uVrms from 0.1 Hz to 10 MHz, 2.1 to 2.9
+  LSB of a 12-bit converter whose full scale is VREF (178 uV at 0.7287 V). No row of
+  the specification holds it. A low-pass filter between the core and the
+  follower and a quieter follower are planned.
+- VREF is within 1 % of its final value 90 to 170 us after the start of the
+  ramp over codes 0, 16 and 31 at the three corners, and only from 170 to
+  180 us at slow process and 1.98 V, against an aim of 100 us ("Suivet
+  design notes", section 6.15). The specification's 200 us is met.
+- PSRR falls below 0 dB between about 250 and 900 kHz at tt (section 5).
+  No row of the specification covers it.
+- The trim sets the TC only. VREF after trim spreads from 0.7197 to
+  0.7638 V over the parts of section 4.2.
+- The row tc_trimmed of the core configuration (``signoff run
+  signoff/suivet_core.toml``) is held open by sign-off. Its bench runs the
+  whole reference, and the bias source, start-up and follower stay
+  schematic, while the core itself is extracted and meets the row in every
+  sample (17.2 to 28.1 ppm/°C over 60 parts).
+- The behavioural model and its agreement with the transistors, the trim
+  yield over 200 mismatch samples on the model, and the planted fault of a
+  trim unit array drawn with the next lower bit's size all wait for the
+  model. They stand in the pending list of sign-off.

@@ -6,6 +6,8 @@ Suivet is a resistorless, trimmed voltage reference of about 0.73 V on SKY130, f
 
 The weight A is the gain of a 5-bit binary-weighted PMOS mirror that moves current between the two sides of the amplifier's pair. A production trim reads VREF at 27 °C and 85 °C at code 0 and picks the code from a simulated table. A two-stage follower drives the pin. The reference uses nfet_01v8, nfet_01v8_lvt and pfet_01v8 only, with no resistor, and runs from 1.62 to 1.98 V.
 
+The datasheet, doc/datasheet.rst, gives the electrical characteristics, the TC spread before and after trim, the typical curves and the trim procedure.
+
 ## 1. Block diagram
 
 The blocks are shown below. Every feedback loop closes at the top level through a port pair. The extractor's output sits about 1 V above vss and rises with temperature, so the amplifier's PTAT term is negative (the pair is reversed) and the sum is flat after the trim.
