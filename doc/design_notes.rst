@@ -11,7 +11,9 @@ tt (1.8 V, 27 °C) unless a corner is named. A figure of one block comes from
 its testbench in benches/blocks, with ideal neighbours. A figure of the whole
 reference comes from `signoff sim signoff/suivet.toml BENCH --corner tt`
 with the circuit as the note describes it, or, where a corner range or a
-mismatch sample is quoted, from the `signoff run` recorded in the README.
+mismatch sample is quoted, from a `signoff run signoff/suivet.toml` of that
+circuit. A figure of the circuit as it now stands names its run, mostly
+`signoff run signoff/suivet.toml` of commit 3badb8d with the core extracted.
 
 1.1 Bias loop unstable with the capacitor on vbp
 ------------------------------------------------
@@ -23,8 +25,11 @@ node, and the capacitor there only lowers the second pole. The high-impedance
 node of the loop is the gate of the clamp device, as in the dominant pole of
 "Resistorless low-power temperature-stable voltage reference", section III-A.
 The capacitor was moved to the clamp gate (loop_sense): an nfet_01v8 with its
-body on vss and its gate near 1.0 V, inverted at every corner. The margin is
-67.7° at tt. The planted fault of the project moves this capacitor to vbp.
+body on vss and its gate near 1.0 V, inverted at every corner. The margin was
+67.7° at tt with the first bias source. Since the bias legs grew (section
+1.13) it is 56.1° at tt and 55.4° at the fast corner in `signoff run
+signoff/suivet.toml` of commit 3badb8d (extracted core). The planted fault of
+the project moves this capacitor to vbp.
 
 1.2 Follower gm2 below 50 uS
 ----------------------------
@@ -38,8 +43,9 @@ density as the load. With an ideal 200 nA bias, gm2 is 56.9 uS at tt,
 50.8 uS at the fast corner and 65 uS at the slow one, always more than 12
 gm1. The triode device in series with the Miller capacitor stays, and the
 follower margin is 76° in its block testbench. The follower line of the
-current budget grows from 2.6 to 3.9 uA and the whole reference draws 6.2 uA
-at tt, inside the 8 uA of the specification.
+current budget grows from 2.6 to 3.9 uA. The first circuit drew 6.2 uA at tt,
+and the circuit as it now stands draws 6.28 uA in `signoff run
+signoff/suivet.toml` of commit 3badb8d, inside the 8 uA of the specification.
 
 1.3 Follower offset under mismatch
 ----------------------------------
@@ -63,7 +69,9 @@ device type in this kit, so area and the pair ratio were the levers. The core
 mirror legs grew from 64 to 400 um², XMN2 and XMN3 from 40 to 120 um², and
 the weak-inversion pair ratio from 8 to 32, which raises the voltage across
 the triode device from about 72 to 114 mV. The relative noise fell to
-180 ppm and the output noise to 26.3 uVrms at tt, now worst at code 31.
+180 ppm and the output noise of the first circuit to 26.3 uVrms at tt, worst
+at code 31. Section 1.13 gives the bias noise with the strong-inversion
+extractor.
 
 1.5 Bias source that did not start
 ----------------------------------
@@ -73,8 +81,9 @@ above 60°. With all of it as an nfet_01v8 to vss, the source never started
 within 100 us: the start-up kick overshoots and pulls the clamp gate down, and
 the core then charges that gate only with its own small current. About a
 third of the capacitance is now a MIM capacitor from the clamp gate to vdd,
-so the gate rises with the supply ramp. I_B settles in 34 us at tt and within
-43 us at the slow and fast corners.
+so the gate rises with the supply ramp. I_B then settled in 34 us at tt and
+within 43 us at the slow and fast corners. Since the bias legs grew it takes
+79 us at tt in the block testbench (section 1.13).
 
 1.6 Threshold extractor in strong inversion
 -------------------------------------------
@@ -95,9 +104,10 @@ mobility term. That term is PTAT and is absorbed by the trim.
 
 A tail ratio I_T/I_fb of about 2.7 with a 24-unit fixed mirror section gave a
 reach of only about ±135 ppm/°C. The tail is now 350 nA with 8 fixed units
-(a ratio of about 1.9), and the fb device runs at IC 2.7. The reach at tt is
-+217/−165 ppm/°C about code 16, and the fb device keeps 48 % of its code-16
-current at code 31.
+(a ratio of about 1.9), and the fb device runs at IC 2.7. On the first
+circuit the reach at tt was +217/−165 ppm/°C about code 16, and the fb device
+kept 48 % of its code-16 current at code 31. Section 3 gives the reach of the
+circuit as it now stands.
 
 1.8 Multi-finger PMOS binned by total width
 -------------------------------------------
@@ -110,35 +120,39 @@ results agree with and without that setting.
 1.9 Residual curvature over the budget
 --------------------------------------
 
-The best box TC at tt is 29.7 ppm/°C for the whole circuit (28.4 ppm/°C for
+The best box TC at tt was 29.7 ppm/°C for the first circuit (28.4 ppm/°C for
 the core on an ideal µT² bias) against the budget of 25 ppm/°C for residual
 curvature. The threshold of nfet_01v8 is linear in this kit's model, and the
-bowl comes from the partly inverted devices, about two thirds from the fb
+bowl came from the partly inverted devices, about two thirds from the fb
 device and one third from the extractor. Fifteen sets of extractor and pair
-sizes gave 28.7 to 35.8 ppm/°C. The trimmed TC still meets 75 ppm/°C with
-margin. A curvature-correcting term is the planned fix, and the stretch row
-of 30 ppm/°C waits for it.
+sizes gave 28.7 to 35.8 ppm/°C. The trimmed TC still met 75 ppm/°C with
+margin. A curvature-correcting term was then the planned fix.
+
+The strong-inversion extractor of section 5 brought the curvature under its
+line without such a term, and the stretch row of 30 ppm/°C is now met
+(section 5.5).
 
 1.10 Slow start of the threshold node
 -------------------------------------
 
-During power-up at tt the threshold node charges the gate of the wide
-weak-inversion pair device (about 350 um²) and the extractor from 100 nA, so
-it is ready only at about 20 us, and the amplifier loop takes over at about
-30 us once the bias has settled. Its first stage is then saturated, so the
-output slews up to 1.28 V before the loop takes hold, and VREF follows to
-1.24 V at 35.5 us. VREF is within 1 % of its final value from about 40 us
-(doc/powerup.png). The start-up row (1 % at 200 us) holds with margin. A
-faster, cleaner start would need a larger extractor current, a start-up path
-into the threshold node, or a clamp on the amplifier output during start.
+During power-up of the first circuit at tt the threshold node charged the
+gate of the wide weak-inversion pair device (about 350 um²) and the extractor
+from 100 nA, so it was ready only at about 20 us, and the amplifier loop took
+over at about 30 us once the bias had settled. Its first stage was then
+saturated, so the output slewed up to 1.28 V before the loop took hold, and
+VREF followed to 1.24 V at 35.5 us. VREF was within 1 % of its final value
+from about 40 us. The start-up row (1 % at 200 us) held with margin. A
+faster, cleaner start would have needed a larger extractor current, a
+start-up path into the threshold node, or a clamp on the amplifier output
+during start. Section 6 gives the ordered start that replaced it.
 
 1.11 Simulator tolerance
 ------------------------
 
-One mismatch sample of the tc bench (tt, sample 1, code 19) was rerun outside
-CI at reltol 1e-6. Its box TC and both code-0 readings agreed with the
-reltol 1e-5 run to every printed digit (33.016 ppm/°C), so the simulator
-error is well inside its 3 ppm/°C line.
+One mismatch sample of the tc bench on the first circuit (tt, sample 1,
+code 19) was rerun outside CI at reltol 1e-6. Its box TC and both code-0
+readings agreed with the reltol 1e-5 run to every printed digit
+(33.016 ppm/°C), so the simulator error is well inside its 3 ppm/°C line.
 
 1.12 Probe files lost in the stability testbench
 ------------------------------------------------
@@ -179,7 +193,11 @@ The triode length is set to hold VREF at tt. XMN3, XMN2, XMW1, the ratio of
 figures below come from `signoff sim signoff/suivet.toml BENCH --corner CORNER
 --samples 0`, with the bias, start-up and follower as schematic and the core
 extracted from its drawn layout. The earlier figures are from the commit
-before this change.
+before this change. Both were taken with the start-up of section 6.10, whose
+ramp capacitor was still in place, so the power-up rows belong to that
+start-up. With the ordered start of section 6.15 and these bias devices,
+`signoff run signoff/suivet.toml` of commit 3badb8d gives an overshoot of 1.5
+to 4.5 % at code 16 over the three corners.
 
 .. list-table::
    :header-rows: 1
@@ -300,9 +318,12 @@ Three aims are not met yet. The output noise at the fast corner is 43.8 uVrms
 against the aim of 42, and the bias-loop margin is 55 to 58° against 60°. The
 temperature exponent of I_B falls from 0.53 to 0.46 (block testbench, tt),
 mostly through the longer triode strings. The tc bench at tt
-(`signoff sim signoff/suivet.toml tc --corner tt --samples 0`) trims to
-27.1 ppm/°C at code 12, against 20.9 ppm/°C at code 16 before, with the trim
-table still simulated on the earlier bias.
+(`signoff sim signoff/suivet.toml tc --corner tt --samples 0`) trimmed to
+27.1 ppm/°C at code 12, against 20.9 ppm/°C at code 16 before, while the trim
+table was still simulated on the earlier bias. With the table simulated
+again on this bias source, the same bench on commit b215177 (extracted core,
+cells as in 3badb8d) reads a code-0 slope of 11.8 mV and trims to
+21.7 ppm/°C at code 13.
 
 1.14 Two ngspice set-ups
 ------------------------
@@ -440,7 +461,8 @@ table at tt (schematic), and with its planned fix.
      - faster start-up help on the clamp gate
    * - VREF within 1 % after power-up
      - 100 us
-     - 90 to 170 us, 180 us at slow process and 1.98 V
+     - 90 to 170 us, 180 us at slow process and 1.98 V (section 6.15,
+       before the bias legs grew, not rerun)
      - a timer for the extractor's bleed that tracks the supply
    * - Supply current
      - 5.7 uA
@@ -455,11 +477,13 @@ table at tt (schematic), and with its planned fix.
 ===================================
 
 The power-up testbench was run once outside CI at codes 0 and 31 at tt, the
-slow and the fast corner, on the circuit as it now stands (section 6 lists
-the overshoot and settling of each run). The reference started every time.
-At tt the trim table gives VREF of 0.8129 V at code 0 and 0.6637 V at
-code 31. The end codes are never chosen by the trim, which picks codes 12 and
-13 over the corners, and the limits of VREF hold at mid-scale code only.
+slow and the fast corner, on the circuit as it now stands (section 6.15
+gives the overshoot and settling at these codes before the bias legs grew).
+The reference started every time. At tt the trim table gives VREF of
+0.8129 V at code 0 and 0.6637 V at code 31. The end codes are never chosen
+by the trim, which picks codes 11 to 13 over the 60 mismatch samples of
+`signoff run signoff/suivet.toml` of commit 3badb8d, and the limits of VREF
+hold at mid-scale code only.
 The supply current at the fast corner reaches 7.3 uA; the specification
 bounds it at tt only.
 
@@ -538,9 +562,12 @@ device of attempt 2 was kept, and the Miller capacitor was grown from
 5.5 Result
 ----------
 
-The figures of the circuit as it stands are listed below. Codes are the trim
-codes, and the headroom margin is mir_d − cs − (VDSsat + 50 mV) of the vth
-device, in the whole reference at its own bias.
+The figures of this extractor at the end of these attempts are listed below.
+They were taken before the start-up of section 6.15 and the larger bias legs of
+section 1.13, with the first trim table of this extractor, and were not
+repeated since. Codes are the trim codes, and the headroom margin is
+mir_d − cs − (VDSsat + 50 mV) of the vth device, in the whole reference at
+its own bias.
 
 .. list-table::
    :header-rows: 1
@@ -612,17 +639,28 @@ device, in the whole reference at its own bias.
      - 7.35 uA
 
 The PSRR at codes 0 and 31 comes from copies of the psrr deck with other trim
-pins, run outside the committed bench. The bias loop keeps 66.8° to 69.8°
+pins, run outside the committed bench. The bias loop kept 66.8° to 69.8°
 and the follower 61.0° to 89.5°. The extractor draws 0.62 uA at
-tt with its 200 nA input, against its 1.0 uA line. The trim table (`make
-trim-table`) puts the box optimum at code 16.0 with a slope of 1.58 mV and
-20.7 ppm/°C, and the slope falls from 14.37 mV at code 0 to −9.35 mV at
-code 31 with every step, so a higher code still lowers the PTAT term. The
-residual curvature is now under its 25 ppm/°C line (section 1.9). With 20
-fixed-seed mismatch samples at each corner (`--samples 20`), the tc bench
-gives 17.7 to 26.5 ppm/°C after trim, codes 15 and 16, and code-0 slopes of
-13.4 to 14.6 mV. The trim covers code-0 slopes from 1.6 to 25.3 mV, so the
-spread has more than 10 mV to spare at each end.
+tt with its 200 nA input, against its 1.0 uA line. The first trim table
+(`make trim-table`) put the box optimum at code 16.0 with a slope of 1.58 mV
+and 20.7 ppm/°C, and its slope fell from 14.37 mV at code 0 to −9.35 mV at
+code 31 with every step, so a higher code still lowers the PTAT term. With
+20 fixed-seed mismatch samples at each corner (`--samples 20`), the tc bench
+gave 17.7 to 26.5 ppm/°C after trim on that table, codes 15 and 16, and
+code-0 slopes of 13.4 to 14.6 mV, while the table covered code-0 slopes from
+1.6 to 25.3 mV.
+
+The trim table as it now stands was simulated again after the bias legs grew
+(schematic, tt). Its box optimum lies at code 12.73 with a slope of 1.532 mV
+and 19.75 ppm/°C, so the residual curvature is under its 25 ppm/°C line
+(section 1.9). Its slope falls from 11.80 mV at code 0 to −11.52 mV at
+code 31 with every step, and the trim accepts code-0 slopes from 1.03 to
+25.25 mV. Over 60 mismatch samples, `signoff run signoff/suivet.toml` of
+commit 3badb8d (extracted core) gives 17.2 to 28.1 ppm/°C after trim, codes
+11 (1 sample), 12 (25) and 13 (34), and code-0 slopes of 10.9 to 12.0 mV,
+which leaves about 10 mV to spare below and 13 mV above. In the same run the
+bias loop keeps 56.1° at tt and 55.4° at the fast corner, the least of every
+loop.
 
 5.6 Noise
 ---------
@@ -630,7 +668,8 @@ spread has more than 10 mV to spare at each end.
 The bias source sets most of the noise. A 1 % step of both bias currents moves
 VREF at code 16 by 0.19 V (tt), 0.16 V (slow) and 0.23 V (fast) per unit of
 ln I_B (block), because the overdrive of a strongly inverted device grows as
-the square root of its current. The shares at code 31 are listed below.
+the square root of its current. The shares at code 31 before the bias legs
+grew, with a schematic core, are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -664,9 +703,13 @@ the square root of its current. The shares at code 31 are listed below.
 Sizing the pair for less sensitivity does not help. A vth device of W 1 L 20
 with an fb device of W 20 lowers the sensitivity only from 0.19 to 0.18 V at
 tt (block circuit, ideal bias) while its own noise grows. The largest devices
-left are in suivet_bias, the core mirror legs XMP1 and XMP2, XMN3 and the pair
-unit XMW1, with 13 to 20 uVrms each at fast, so the aim of 42 uVrms needs a
-quieter bias source.
+left were in suivet_bias, the core mirror legs XMP1 and XMP2, XMN3 and the pair
+unit XMW1, with 13 to 20 uVrms each at fast, so the aim of 42 uVrms needed a
+quieter bias source. Section 1.13 records the one that followed. With it,
+`signoff run signoff/suivet.toml` of commit 3badb8d gives 37.0 to 43.8 uVrms
+at the worst code, code 31, of which the bias source gives 25.0 to 28.7, the
+core 25.6 to 31.4 and the follower 9.5 to 10.5 uVrms. The core is extracted
+flat there, so the extractor, amplifier and trim mirror are not split.
 
 5.7 Crossing at low supply
 --------------------------
@@ -677,7 +720,8 @@ the low supply. VREF was 0.7125 V at code 16, the worst noise 47.3 uVrms
 (code 31), PSRR 33.2, 34.8 and 38.7 dB at codes 0, 16 and 31, the smallest
 phase margin 59.1° and the headroom margin 62 and 78 mV at codes 0 and 31.
 The runs with the passives opposite the transistors were not repeated,
-because the decks do not take the capacitor corner as a parameter.
+because the decks do not take the capacitor corner as a parameter. Section 2
+gives this crossing for the circuit as it now stands.
 
 6. Start-up and power-up order
 ==============================
@@ -747,13 +791,16 @@ As late falls, XST1 turns off slowly, and vth and VREF rise into their final
 values from below. The bleed is gone 86 us (slow) to 153 us (fast) after the
 start, and draws nothing afterwards.
 
+The times and fractions of this section come from the runs of section 6.15,
+before the bias legs grew, and were not repeated since.
+
 6.2 Results
 -----------
 
 The figures of this section belong to the first release, with its 60 pF
-ramp capacitor and a schematic core. Section 6.15 gives those of the circuit
-as it stands. Every figure below comes from the schematic with estimated
-wire loads, from
+ramp capacitor and a schematic core. Section 6.15 gives those of the ordered
+start, before the bias legs grew. Every figure below comes from the
+schematic with estimated wire loads, from
 `signoff sim signoff/suivet.toml BENCH --corner CORNER --samples 0` at
 tt, slow and fast, or, for codes 0 and 31, from a copy of the powerup deck
 with the trim resistors moved, run outside CI at the same corners. The
@@ -998,10 +1045,14 @@ wide (W 2 L 5) and late is discharged by a copy of W 2.5.
 
 The circuit of section 6.1 removes the six W 60 L 20 ramp capacitors, the
 diode, XSU and the lift inverter, and adds XST1 and XST2. The cell is about
-7,200 um² of gate area smaller. Its overshoot and peak at each corner and
-code are listed below, with the time after which VREF stays within 1 % of
-its final value at the end of every connect phase. The peaks of 1.3 to 1.8 %
-at code 31 are the sampling-capacitor spikes of the settled output.
+7,200 um² of gate area smaller. The figures of this section were taken before
+the bias legs grew (section 1.13) and with the first trim table of the
+strong-inversion extractor. Those of the circuit as it now stands are given
+in "Suivet datasheet", section 3, from `signoff run signoff/suivet.toml` of
+commit 3badb8d. The overshoot and peak at each corner and code are listed
+below, with the time after which VREF stays within 1 % of its final value at
+the end of every connect phase. The peaks of 1.3 to 1.8 % at code 31 are the
+sampling-capacitor spikes of the settled output.
 
 .. list-table::
    :header-rows: 1
@@ -1079,8 +1130,13 @@ are listed below.
 The static and bleed currents come from a copy of the powerup deck with a
 0 V source in the start-up's vdd and ib_vth connections, run outside CI.
 PSRR and noise equal those of section 5.5, since the bleed is off at the
-operating point, and the tc bench gives 20.9, 21.4 and 24.6 ppm/°C after
-trim (codes 16, 16 and 15) at tt, slow and fast.
+operating point, and the tc bench gave 20.9, 21.4 and 24.6 ppm/°C after
+trim (codes 16, 16 and 15) at tt, slow and fast. With the bias legs grown and
+the trim table simulated again, the tc runs of commit 1225575
+(`signoff sim signoff/suivet.toml tc --corner CORNER --samples 20`, extracted
+core) give 18.3 to 25.1, 19.7 to 26.3 and 17.2 to 28.1 ppm/°C after trim at
+tt, slow and fast, with codes 12 and 13, 12 and 13, and 11 and 12
+("Suivet datasheet", section 4.2).
 
 At two supply crossings, run once with `--at vdd=...` outside CI, the
 overshoot at codes 0, 16 and 31 was 5.4, 2.5 and 1.4 % at slow and 1.98 V,

@@ -56,8 +56,10 @@ signoff/pending.
        capacitor sits on the clamp gate, its high-impedance node: an
        nfet_01v8 inverted near 1.0 V plus a MIM capacitor to vdd (a capacitor
        on vbp, a diode node, left the loop unstable).
-     - stability bench at every corner (bias loop 66.8 to 69.8°); planted
-       fault moving the capacitor to vbp
+     - stability bench at every corner, which gives the bias loop 56.1° at
+       tt and 55.4° at the fast corner, the least of every loop, in
+       ``signoff run signoff/suivet.toml`` of commit 3badb8d (extracted
+       core); planted fault moving the capacitor to vbp
    * - 5
      - The follower's poles give 49 to 52° instead of 60° (gm2 = 25 uS,
        Cc ≈ 3.2 pF, uncancelled right-half-plane zero), and its output-side
@@ -66,8 +68,10 @@ signoff/pending.
      - gm2 ≥ 50 uS and ≥ 8 gm1, output PMOS in weak inversion near 2 uA, a
        triode MOS in series with the Miller capacitor, both input-pair drains
        in the headroom rules.
-     - stability bench (follower loop, 66.6 to 100.6° over the corners);
-       gm2 of 56.9 uS at tt in the follower testbench
+     - stability bench, which gives the follower loop 71.8° at code 0 and
+       65.7° at code 31 at tt, and every loop at least 55.4° (bias loop,
+       fast), in ``signoff run signoff/suivet.toml`` of commit 3badb8d
+       (extracted core); gm2 of 56.9 uS at tt in the follower testbench
    * - 6
      - A strongly inverted fb device gives VREF ≈ 0.89 V and +520 ppm/°C,
        beyond any trim.
@@ -104,7 +108,9 @@ signoff/pending.
      - The fb device keeps at least 40 % of its mid-scale current at code 31;
        operating point and stability are run at codes 0 and 31.
      - stability bench at codes 0 and 31; core testbench (48 % at code 31
-       at tt); noise bench operating points at every code and corner
+       at tt on the first circuit, 48 to 50 % over the corners with the
+       strong-inversion extractor in "Suivet design notes", section 5.5);
+       noise bench operating points at every code and corner
 
 
 2. Review of the first circuit
@@ -157,13 +163,16 @@ corners and four crossings. The findings below were each shown by a run.
      - benches/blocks/vth.sp (IC and headroom at tt, slow and fast); vref,
        tc, noise and psrr rows
    * - 14
-     - A SAR sample sees the wideband noise, 300 to 400 uVrms from 0.1 Hz to
-       100 MHz, which no row holds.
+     - A SAR sample sees the wideband noise, which no row holds. The first
+       circuit gave 300 to 400 uVrms from 0.1 Hz to 100 MHz.
      - serious, beyond the rows
-     - Measured at every corner. A low-pass filter at the core's output and
-       a quieter follower are planned once the specification stands.
-     - noise bench (vn_wideband_uvrms, 0.1 Hz to 10 MHz, an estimate from
-       .noise), recorded in the README
+     - Measured at every corner and recorded. No row of the specification
+       holds it, and this design has no fix for it. The specification lists
+       a chopped follower, for lower flicker noise, as later work.
+     - noise bench (vn_wideband_uvrms, 0.1 Hz to 10 MHz, worst of codes 16
+       and 31, an estimate from .noise), 368 to 508 uVrms over the corners
+       in ``signoff run signoff/suivet.toml`` of commit 3badb8d (extracted
+       core)
    * - 15
      - VREF overshot to 1.19 to 1.26 V (+53 %) about 35 us after the 10 us
        supply ramp, because the amplifier's output railed before its loop
@@ -224,18 +233,29 @@ inversion with an ideal µT² bias.
      - The pair is reversed: the vth device is narrow and moderately
        inverted (lvt W 1.5 L 20, IC 3.3 to 4.3), the fb device wide and weakly
        inverted (lvt W 80 L 0.5, IC 0.16 to 0.19), so VREF is 0.72 to 0.74 V.
-       mir_d − cs keeps 55 mV or more over VDSsat + 50 mV at every corner.
+       mir_d − cs kept 55 mV or more over VDSsat + 50 mV at every corner in
+       the runs of "Suivet design notes", section 5.5, which were not
+       repeated after the bias legs grew.
        The trim table is regenerated and code 0 still gives every part a
-       rising VREF (13.4 to 14.6 mV from 27 to 85 °C).
+       rising VREF. Its slope from 27 to 85 °C was 13.4 to 14.6 mV with the
+       first trim table of this extractor, and is 10.9 to 12.0 mV over 60
+       mismatch samples in ``signoff run signoff/suivet.toml`` of commit
+       3badb8d (extracted core).
      - vref, tc, noise and psrr rows at every corner; benches/blocks/vth.sp
    * - 21
      - In strong inversion the extractor moves about 0.2 V per unit of
        ln I_B, so the bias noise alone would take 30 to 38 uVrms.
      - serious
-     - Stacks of four units, feeds and input mirror at 400 um² each. The
-       total is 44.2 (tt) to 48.3 uVrms (fast) on the extracted core, of which
-       the bias source gives 32 to 35 uVrms.
-     - noise bench at every corner and code
+     - Stacks of four units, feeds and input mirror at 400 um² each. That
+       gave 44.2 (tt) to 48.3 uVrms (fast) on the extracted core, of which
+       the bias source gave 32 to 35 uVrms. The core mirror legs and the
+       extractor feed of the bias source then grew from 400 to 784 um², and
+       its triode device to four times its area ("Suivet design notes",
+       section 1.13).
+     - noise bench at every corner and code, which gives 37.0 to 43.8 uVrms
+       (40.0 at tt, 43.8 at fast, worst at code 31), of which the bias
+       source gives 25.0 to 28.7 uVrms, in ``signoff run
+       signoff/suivet.toml`` of commit 3badb8d (extracted core)
    * - 22
      - A clamp cannot bound the overshoot, because the final VREF moves by
        more than 10 % with the code.
@@ -245,17 +265,19 @@ inversion with an ideal µT² bias.
        extractor starts, and a bleed on the extractor's input current, which
        fades over about 100 us, holds vth and VREF a little low, so VREF
        settles into its final value from below. No clamp or rate limit on
-       VREF is needed. The peak stays at or under 6.0 % over 60 mismatch
-       samples.
+       VREF is needed.
      - powerup bench at codes 0, 16 and 31 (design notes, section 6);
-       rows powerup_overshoot and powerup_overshoot_mismatch
+       rows powerup_overshoot and powerup_overshoot_mismatch, whose peak is
+       at most 6.0 % over 60 mismatch samples in ``signoff run
+       signoff/suivet.toml`` of commit 3badb8d (extracted core)
    * - 23
      - The core was estimated at 100 um × 120 um; with the devices as sized it
        is larger.
      - minor
      - Plan corrected with the drawn area: 239 um × 222 um (53 179 um²) with
        the strong-inversion extractor and the split Miller capacitor.
-     - suivet_core.area_um2 of the drawn core
+     - suivet_core.area_um2 of the drawn core, from ``signoff run
+       signoff/suivet_core.toml`` of commit 3badb8d
    * - 24
      - CI time with the drawn core and the extracted tc rows.
      - held
@@ -282,13 +304,16 @@ Two findings on the benches of the first circuit are kept here.
        near −1.95 mV, reads about −0.4 mV at code 0 and is refused although a
        code near 3 trims it.
      - moderate
-     - Fixed. Code 0 lies far above the spread: over 60 mismatch samples at
-       the three corners its 27 to 85 °C slope is 12.3 to 12.9 mV, against a
-       box-optimal target of 2.4 mV (which includes the curvature), and every
-       part trims to code 16 or 17, so the reach has far more than 20 % to
-       spare at both ends. The trim aims at the simulated box-optimal slope,
-       not at zero.
-     - tc bench at every corner and sample (slope_code0_mv, code); trim
+     - Fixed. The trim aims at the simulated box-optimal slope, not at
+       zero. The trim table (schematic, tt) puts the box optimum at code
+       12.73 with a 27 to 85 °C slope of 1.532 mV, which includes the
+       curvature, and the trim accepts code-0 slopes from 1.03 to 25.25 mV.
+       The code-0 slopes of the parts leave about 10 mV of that range to
+       spare below and 13 mV above.
+     - tc bench at every corner and sample (slope_code0_mv, code), which
+       gives code-0 slopes of 10.9 to 12.0 mV over 60 mismatch samples and
+       codes 11 (1 sample), 12 (25) and 13 (34) in ``signoff run
+       signoff/suivet.toml`` of commit 3badb8d (extracted core); trim
        tests
    * - 26
      - A noise bench at mid-scale code reports about 41 uVrms while a part
@@ -296,10 +321,15 @@ Two findings on the benches of the first circuit are kept here.
      - moderate
      - Fixed. The noise bench runs every code from 0 to 31 and reports the
        worst, so the trimmed code of any part is covered, and prints each
-       block's share at code 31. Code 31 is the worst at every corner, where
-       the amplifier gives 18.6 to 20.9 uVrms against its 25 uVrms line and
-       the total is 25.5 to 27.5 uVrms.
-     - noise bench (vn_uvrms is the worst code; vn_code31_uvrms)
+       block's share at code 31. On the first circuit the amplifier gave
+       18.6 to 20.9 uVrms there against its 25 uVrms line, and the total
+       was 25.5 to 27.5 uVrms. The core is now extracted flat, so the bench
+       prints the extractor, amplifier and trim mirror as one block.
+     - noise bench (vn_uvrms is the worst code; vn_code31_uvrms). Code 31
+       is the worst at every corner, with a total of 37.0 to 43.8 uVrms, of
+       which the core gives 25.6 to 31.4, the bias source 25.0 to 28.7 and
+       the follower 9.5 to 10.5 uVrms, in ``signoff run
+       signoff/suivet.toml`` of commit 3badb8d (extracted core)
 
 5. Cases that held
 ==================
