@@ -99,6 +99,25 @@ def setting():
     return folder, vdd, temperature, [header, netlist], [header]
 
 
+def nominal_header(folder, header):
+    """The corner's header with device mismatch off.
+
+    The pair law is characterised on the schematic amplifier, whose mismatch
+    draw is not the extracted core's own, so it is taken without mismatch and
+    the sample's own pair offset is fitted from the chain.
+    """
+    with open(header) as handle:
+        lines = handle.read().splitlines()
+    switch = [index for index, line in enumerate(lines)
+              if line.replace(" ", "").lower().startswith(".parammc_mm_switch=")]
+    for index in switch:
+        lines[index] = ".param MC_MM_SWITCH=0"
+    path = os.path.join(folder, "nominal_header.spice")
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    return path
+
+
 def compare(transistors, model, code, vdd, temperature):
     for reference in (transistors, model):
         reference.set(code=code)
@@ -117,7 +136,8 @@ def main():
     folder, vdd, temperature, includes, kit = setting()
     try:
         chain = model_blocks.run_chain(folder, includes, vdd, temperature)
-        sweeps, trim_currents = model_blocks.run_pair(folder, kit, chain, temperature)
+        sweeps = model_blocks.run_pair(folder, [nominal_header(folder, kit[0])], chain)
+        trim_currents = model_blocks.run_trim(folder, kit, chain, temperature)
         parameters, residuals = fit_model(chain, sweeps)
         weights = bit_weights(trim_currents)
     except (SpiceError, FitError) as failure:

@@ -171,10 +171,9 @@ def run_chain(folder, includes, vdd, temperature):
     return data
 
 
-def run_pair(folder, includes, chain, temperature):
+def run_pair(folder, includes, chain):
     """Split of the pair's currents against fb - vth at every fit temperature,
-    with vth, the input current and the held nodes taken from the chain, and
-    the trim mirror's current at code 0 and at each bit alone."""
+    with vth, the input current and the held nodes taken from the chain."""
     deck = os.path.join(folder, "pair.sp")
     write_top(deck, "Suivet asymmetric pair for the model fit",
               includes + [AMPLIFIER, TRIM, PINS], PAIR)
@@ -203,13 +202,24 @@ def run_pair(folder, includes, chain, temperature):
                 "if": table[PAIR_COLUMNS[4]],
                 "cs": table["v(xamp.cs)"],
             })
+    finally:
+        simulator.close()
+    return sweeps
 
-        # trim mirror alone, at the corner's temperature; reset drops every
-        # alter, so the held levels are set again after it
-        index = int(np.argmin(np.abs(chain["temperature"] - temperature)))
-        drain = 0.5 * (chain["drain_0"][index] + chain["drain_31"][index])
-        current = 0.5 * (chain["input_0"][index] + chain["input_31"][index])
-        currents = []
+
+def run_trim(folder, includes, chain, temperature):
+    """Current of the trim mirror at code 0 and with each bit alone, at the
+    corner's temperature, on the pair testbench."""
+    deck = os.path.join(folder, "trim.sp")
+    write_top(deck, "Suivet trim mirror for the model fit",
+              includes + [AMPLIFIER, TRIM, PINS], PAIR)
+    simulator = Simulator(deck, folder)
+    index = int(np.argmin(np.abs(chain["temperature"] - temperature)))
+    drain = 0.5 * (chain["drain_0"][index] + chain["drain_31"][index])
+    current = 0.5 * (chain["input_0"][index] + chain["input_31"][index])
+    currents = []
+    try:
+        # reset drops every alter, so the held levels are set after it
         for code in (0,) + BIT_CODES:
             simulator.command(f"alterparam code = {code}")
             simulator.command("reset")
@@ -221,6 +231,6 @@ def run_pair(folder, includes, chain, temperature):
             currents.append(simulator.value("i(vtrim)"))
     finally:
         simulator.close()
-    if not all(math.isfinite(current) and current > 0 for current in currents):
+    if not all(math.isfinite(value) and value > 0 for value in currents):
         raise SpiceError(f"trim mirror currents {currents} are not all positive")
-    return sweeps, currents
+    return currents

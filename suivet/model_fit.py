@@ -167,7 +167,8 @@ def code_law(parameters, temperature, code, vdd=None):
 
 
 def fit_units(pair, temperatures, dv_low, dv_high):
-    """Unit current and tail in units from fb - vth at codes 0 and 31 only."""
+    """Unit current, tail in units and the pair's own offset from fb - vth at
+    codes 0 and 31 only."""
     temperatures = _finite("chain temperatures", temperatures)
     dv_low = _finite("fb - vth at code 0", dv_low)
     dv_high = _finite("fb - vth at code 31", dv_high)
@@ -178,18 +179,21 @@ def fit_units(pair, temperatures, dv_low, dv_high):
                        "has the wrong sign or the readings are swapped")
     scale = pair["isa0"]
 
+    def trial(values):
+        return dict(pair, u0=values[0] * scale, xu=values[1], nt0=values[2], nt1=values[3],
+                    dvt0=pair["dvt0"] + values[4] * 1e-3)
+
     def residual(values):
-        trial = dict(pair, u0=values[0] * scale, xu=values[1], nt0=values[2], nt1=values[3])
-        low = code_law(trial, temperatures, 0)
-        high = code_law(trial, temperatures, LARGEST_CODE)
+        low = code_law(trial(values), temperatures, 0)
+        high = code_law(trial(values), temperatures, LARGEST_CODE)
         return np.concatenate([low - dv_low, high - dv_high]) * 1e3
 
-    result = least_squares(residual, [0.05, 0.5, 54.0, 0.0],
-                            bounds=([1e-4, -5, 20, -1], [10, 5, 120, 1]), x_scale="jac")
+    result = least_squares(residual, [0.05, 0.5, 54.0, 0.0, 0.0],
+                           bounds=([1e-4, -5, 20, -1, -50], [10, 5, 120, 1, 50]), x_scale="jac")
     if not result.success or not np.all(np.isfinite(result.fun)):
         raise FitError(f"unit fit failed: {result.message}")
-    values = result.x
-    return {"u0": values[0] * scale, "xu": values[1], "nt0": values[2], "nt1": values[3]}, \
+    fitted = trial(result.x)
+    return {name: fitted[name] for name in ("u0", "xu", "nt0", "nt1", "dvt0")}, \
         np.abs(result.fun).max()
 
 
