@@ -614,8 +614,9 @@ The items below are not met, not yet built or held open by sign-off.
   notes", section 1.13, records.
 - The wideband noise is 368 to 508 uVrms from 0.1 Hz to 10 MHz, 2.1 to 2.9
   LSB of a 12-bit converter whose full scale is VREF (178 uV at 0.7287 V). No row of
-  the specification holds it. A low-pass filter between the core and the
-  follower and a quieter follower are planned.
+  the specification holds it, and this design has no fix for it. The
+  specification names a chopped follower for lower flicker noise as later
+  work.
 - VREF is within 1 % of its final value 90 to 170 us after the start of the
   ramp over codes 0, 16 and 31 at the three corners, and only from 170 to
   180 us at slow process and 1.98 V, against an aim of 100 us ("Suivet
@@ -629,7 +630,7 @@ The items below are not met, not yet built or held open by sign-off.
   whole reference, and the bias source, start-up and follower stay
   schematic, while the core itself is extracted and meets the row in every
   sample (17.2 to 28.1 ppm/°C over 60 parts).
-- The behavioural model and its agreement with the transistors, the trim
-  yield over 200 mismatch samples on the model, and the planted fault of a
-  trim unit array drawn with the next lower bit's size all wait for the
-  model. They stand in the pending list of sign-off.
+- The model holds binary bit weights, so it does not follow the bit
+  mismatch of one part (section 7.4), and it has no start-up or settling
+  behaviour. Its supply term is linear over 1.62 to 1.98 V and fitted at
+  20 °C.

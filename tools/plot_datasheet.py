@@ -1,5 +1,5 @@
 # ============================================================================
-# plot_datasheet.py      Datasheet curves: PSRR, noise, TC trim
+# plot_datasheet.py      Datasheet curves: PSRR, noise, TC trim, model
 # ============================================================================
 
 import argparse
@@ -234,6 +234,55 @@ def plot_tc(results):
     plt.close(figure)
 
 
+# ----------------------------------------------------------------------------
+# Model against transistors at the trimmed code, every corner
+# ----------------------------------------------------------------------------
+
+COMPARISON_LINE = re.compile(r"^\s*(-?[0-9.]+) C: transistors ([0-9.]+) V, model ([0-9.]+) V")
+
+
+def model_comparison(corner, reuse):
+    folder = os.path.join(RUNS, f"model_{corner}")
+    if not reuse:
+        signoff_sim("model", corner, 0, folder)
+    log = os.path.join(folder, "spec", "model", corner, "command.log")
+    rows, code = [], None
+    try:
+        with open(log) as handle:
+            for line in handle:
+                match = COMPARISON_LINE.match(line)
+                if match:
+                    rows.append([float(value) for value in match.groups()])
+                match = FIGURE_LINE.match(line.strip())
+                if match and match.group(1) == "code":
+                    code = int(float(match.group(2)))
+    except OSError as error:
+        sys.exit(f"plot_datasheet: {error}")
+    if len(rows) != 8 or code is None:
+        sys.exit(f"plot_datasheet: {log} holds {len(rows)} of 8 temperatures or no code")
+    return code, np.array(rows)
+
+
+def plot_model(comparisons):
+    figure, axis = plt.subplots(**FIGURE)
+    colours = dict(zip(CORNERS, ["tab:blue", "tab:orange", "tab:green"]))
+    for corner, (code, rows) in comparisons.items():
+        axis.plot(rows[:, 0], rows[:, 1] * 1e3, "o", color=colours[corner], markersize=4,
+                  label=f"{corner}, code {code}, transistors")
+        axis.plot(rows[:, 0], rows[:, 2] * 1e3, "-", color=colours[corner], linewidth=1,
+                  label=f"{corner}, model")
+        print(f"model {corner}: code {code}, largest difference "
+              f"{np.abs(rows[:, 2] - rows[:, 1]).max() * 1e3:.3f} mV")
+    axis.set_xlabel("Temperature (°C)")
+    axis.set_ylabel("VREF (mV)")
+    axis.set_title("Model and transistors at the trimmed code, extracted core", fontsize=9)
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=6, ncol=2)
+    figure.tight_layout()
+    figure.savefig(os.path.join(DOC, "model_agreement.png"), metadata=STAMP)
+    plt.close(figure)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--reuse", action="store_true",
@@ -250,6 +299,8 @@ def main():
         results[corner] = tc_samples(corner, arguments.reuse)
         summarise(corner, results[corner])
     plot_tc(results)
+
+    plot_model({corner: model_comparison(corner, arguments.reuse) for corner in CORNERS})
 
 
 if __name__ == "__main__":

@@ -6,7 +6,7 @@ Suivet is a resistorless, trimmed voltage reference of about 0.73 V on SKY130, f
 
 The weight A is the gain of a 5-bit binary-weighted PMOS mirror that moves current between the two sides of the amplifier's pair. A production trim reads VREF at 27 °C and 85 °C at code 0 and picks the code from a simulated table. A two-stage follower drives the pin. The reference uses nfet_01v8, nfet_01v8_lvt and pfet_01v8 only, with no resistor, and runs from 1.62 to 1.98 V.
 
-The datasheet, doc/datasheet.rst, gives the electrical characteristics, the TC spread before and after trim, the typical curves and the trim procedure.
+The datasheet, doc/datasheet.rst, gives the electrical characteristics, the TC spread before and after trim, the typical curves, the trim procedure and its yield, and the behavioural model. A Verilog-A model of VREF (model/suivet.va) is fitted at each corner from block simulations and held to within 1 mV of the transistors.
 
 ## 1. Block diagram
 
@@ -101,11 +101,11 @@ Two commands do all the set-up on a fresh machine. The first runs the main job, 
     make
     make test
 
-`make layout` draws the core into build/layout/suivet_core.gds, and `make test` draws it before sign-off. `make trim-table` simulates the trim table (suivet/trim_table.py, a generated file) again after a change to the circuit, and `make blocks` runs the block testbenches in benches/blocks with ideal neighbours, at tt and, for the extractor, also at the slow and fast corners. `make crossings` runs every bench once at the crossings of process, supply and temperature, outside CI. CI runs `.ci/run`, which installs what it uses and calls `make test`.
+`make layout` draws the core into build/layout/suivet_core.gds, and `make model` compiles the Verilog-A model into build/model/suivet.osdi with OpenVAF. `make test` does both before sign-off, since every signoff run loads the compiled model. `make yield` runs the trim yield over 200 parts a corner on the model, outside CI, and writes doc/trim_yield.rst. `make plots` draws the curves of the README and the datasheet. `make trim-table` simulates the trim table (suivet/trim_table.py, a generated file) again after a change to the circuit, and `make blocks` runs the block testbenches in benches/blocks with ideal neighbours, at tt and, for the extractor, also at the slow and fast corners. `make crossings` runs every bench once at the crossings of process, supply and temperature, outside CI. CI runs `.ci/run`, which installs what it uses and calls `make test`.
 
 ## 5. Tools
 
-The project needs ngspice (45), the SKY130 kit under $PDK_ROOT, Magic and Netgen for the core layout, Python 3.11 with numpy, scipy and pytest, GNU make, and `signoff`, the sign-off command of this machine. KLayout's Python module (under $PYTHON_EXE) renders the layout picture, and matplotlib the curves. OpenVAF is checked by CI for the model that comes next. `signoff run` prints a verdict on its last line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fails stands in signoff/pending, the list of what is not met yet.
+The project needs ngspice (45), the SKY130 kit under $PDK_ROOT, Magic and Netgen for the core layout, Python 3.11 with numpy, scipy and pytest, GNU make, and `signoff`, the sign-off command of this machine. KLayout's Python module (under $PYTHON_EXE) renders the layout picture, and matplotlib the curves. OpenVAF compiles the Verilog-A model. `signoff run` prints a verdict on its last line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fails stands in signoff/pending, the list of what is not met yet.
 
 ## 6. Run time
 
@@ -119,6 +119,7 @@ The wall time of each bench at tt, one `signoff sim signoff/suivet.toml BENCH --
 | noise (32 codes, two wideband runs) | 32 s |
 | stability (3 loops, 2 codes) | 9.9 s |
 | tc (one sample) | 14 s |
+| model (block runs, fit, model and transistors) | 30 s |
 
 The whole `signoff run signoff/suivet.toml` took 6 min 54 s of wall time and 51 min of CPU on 8 cores, and `signoff run signoff/suivet_core.toml` 1 min 33 s.
 
