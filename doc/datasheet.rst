@@ -248,12 +248,12 @@ section 4.2. The figures are listed below.
      - ``signoff run signoff/suivet_core.toml``, 3badb8d
    * - Model against transistors
      - VREF over −20 to 85 °C at the trimmed code, every corner
-     - MODEL_AGREEMENT_ROW
-     - MODEL_AGREEMENT_ROW
-     - MODEL_AGREEMENT_ROW
+     - 0.098
+     - 0.254
+     - 0.312
      - mV
-     - model
-     - not run yet
+     - model against extracted
+     - ``signoff sim signoff/suivet.toml model`` at each corner, 2bee35f
 
 ngspice has no periodic noise analysis, so both noise rows are estimates from
 .noise on the static circuit in the connect phase. The wideband figure is
@@ -316,7 +316,7 @@ overshoot row is the project's own, and a stretch row gates nothing.
      - met
    * - Model against transistors
      - ≤ 1 mV
-     - open
+     - met
 
 4. Temperature coefficient
 ==========================
@@ -534,12 +534,327 @@ message that names the fault. The cases are listed below.
 6.1 Trim yield
 --------------
 
-TRIM_YIELD_SECTION
+The trim was run on the model over 200 parts at each corner by ``make
+yield`` (tools/trim_yield.py) on commit YIELD_COMMIT. Each part is the corner's
+fitted model with its terms moved by a random mixture (numpy seed 20261) of
+the deviations found in 20 fixed-seed mismatch samples of the model bench at
+tt, the trim mirror's drawn bit weights included, so the correlation
+between the terms is kept. Each part is read at code 0 at 27 and 85 °C on
+the compiled model in ngspice, trimmed by suivet.trim, and its box TC is
+taken at the trimmed code. The yield is listed below. "Suivet trim yield on
+the model" holds the record, with every part that the trim rejects or that
+misses a limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 16 16 22 22
+
+   * - Corner
+     - Rejected
+     - TC ≤ 75 ppm/°C
+     - TC ≤ 30 ppm/°C
+     - Trimmed TC (ppm/°C)
+     - Codes (parts)
+   * - tt
+     - 0
+     - 200 (100 %)
+     - 195 (97.5 %)
+     - 19.1 to 31.8
+     - 12 (37), 13 (163)
+   * - slow
+     - 0
+     - 200 (100 %)
+     - 195 (97.5 %)
+     - 18.0 to 32.4
+     - 12 (11), 13 (189)
+   * - fast
+     - 0
+     - 200 (100 %)
+     - 187 (93.5 %)
+     - 18.6 to 32.9
+     - 12 (200)
+
+No part was rejected and every part met 75 ppm/°C. The parts that miss the
+30 ppm/°C stretch lie between 30 and 33 ppm/°C. The spread is a little
+wider than over the 60 transistor-level parts of section 4 (17.2 to
+28.1 ppm/°C), because the model's parts carry the bit mismatch of the trim
+mirror, and every corner uses the mismatch spread found at tt.
 
 7. Behavioural model
 ====================
 
-MODEL_SECTION
+The behavioural model, model/suivet.va, is a Verilog-A module with the pins
+of the top cell (vdd, vss, trim0 to trim4, vref). It is compiled by OpenVAF
+(``make model``) into build/model/suivet.osdi, which every signoff run loads.
+It is continuous-time only and holds no start-up or settling behaviour.
+
+7.1 Equations
+-------------
+
+VREF is the sum of the extractor's output, the pair's PTAT term at the
+trim code, the follower's offset and a supply term::
+
+    VREF = VTH(T) + ΔV(n, T) + VOS(T) + (kv + kd) · (VDD − VDD0)
+
+    ΔV   = ΔVT(T) + 2 nF UT ln(exp(√(IF/ISF)) − 1) − 2 nA UT ln(exp(√(IA/ISA)) − 1)
+    IA   = n · u,   n = 8 + w0 b0 + w1 b1 + w2 b2 + w3 b3 + w4 b4
+    IF   = NT · u · (1 + λ Δcs) − IA
+    u    = u0 · (T/300.15 K)^xu · (1 + ku (VDD − VDD0))
+    NT   = (nt0 + nt1 t) · (1 + kn (VDD − VDD0))
+
+VTH is a quartic and VOS a quadratic in t = T − 27 °C. Each bit b is read
+from its pin against vdd/2. The weights w are 1, 2, 4, 8 and 16, the drawn
+binary counts, and the fit never changes them. IA is the current of the vth
+device of the pair, IF that of its fb device, and both follow the EKV law
+with slope factors nF and nA and specific currents ISF and ISA, each with
+its own temperature law. The tail current NT · u falls as the vth device's
+gate-source voltage rises with the code (Δcs is the shift of the pair's
+source from code 0), by λ per volt. The output is a source of that value
+with white and 1/f noise (white + flicker/f, in V²/Hz) behind an impedance
+Rdc (1 + jf/fz)/(1 + jf/fp), the closed-loop output impedance of the
+follower. A constant supply current idd flows from vdd to vss.
+
+7.2 Fit
+-------
+
+suivet/model_fit.py fits every term from block simulations at the corner
+being judged, run by the model bench (benches/model.py) through the header
+and netlist that sign-off supplies, so the core is the extracted one. The
+blocks and what each gives are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Block simulation
+     - Readings
+     - Terms
+   * - Bias, start-up, core and follower, unloaded, codes 0 and 31, nine
+       temperatures from −25 to 95 °C
+     - vth, vcore, the follower's output, the amplifier's input current
+     - VTH, VOS, u0, xu, nt0, nt1 and the pair's own offset (in ΔVT)
+   * - The same at 1.62 and 1.98 V, 20 °C
+     - vth, output and input current at both supplies
+     - kv, ku (read), kd, kn (fitted at codes 0 and 31)
+   * - The same, AC current into the output, code 16
+     - output impedance, 1 Hz to 10 MHz
+     - Rdc, fz, fp
+   * - The same, .noise at code 16
+     - output noise density, 0.1 Hz to 10 kHz
+     - white, flicker
+   * - Asymmetric pair on the schematic amplifier, vth and input current
+       from the chain, fb swept, without mismatch
+     - split of the pair's currents against fb − vth, tail against its drain
+     - ΔVT, nF, nA, ISF, ISA with their temperature laws, λ
+   * - Trim mirror on the schematic amplifier's mirror gate, code 0 and
+       each bit alone
+     - mirror current
+     - the drawn weights, printed for the trim yield only
+
+The code law is fitted at codes 0 and 31 only and counts binary units, so a
+bit drawn with the wrong number of units shows at the trimmed code. The
+planted fault of bit 3 drawn with four units moves the model's error at the
+trimmed code to 13.8 mV at tt (the model bench on a patched copy of
+commit 2bee35f), against the 1 mV limit, so the fault is caught.
+
+7.3 Terms per corner
+--------------------
+
+The main terms of the three corners are listed below, from the model bench
+runs of ``make yield`` on commit YIELD_COMMIT. "Suivet trim yield on the model",
+section 5, lists every term.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 36 16 16 16
+
+   * - Term
+     - Meaning
+     - tt
+     - slow
+     - fast
+   * - vth0
+     - extractor output at 27 °C (V)
+     - 1.011
+     - 1.014
+     - 1.007
+   * - vth1
+     - its slope (V/°C)
+     - 0.0008539
+     - 0.0008504
+     - 0.0008548
+   * - dvt0
+     - pair offset ΔVT at 27 °C (V)
+     - -0.09253
+     - -0.08953
+     - -0.1042
+   * - nf0
+     - slope factor, fb device
+     - 1.261
+     - 1.259
+     - 1.254
+   * - na0
+     - slope factor, vth device
+     - 1.208
+     - 1.213
+     - 1.206
+   * - isf0
+     - specific current, fb device (A)
+     - 2.408e-06
+     - 2.219e-06
+     - 2.146e-06
+   * - isa0
+     - specific current, vth device (A)
+     - 3.872e-08
+     - 3.783e-08
+     - 4.038e-08
+   * - u0
+     - mirror unit current at 27 °C (A)
+     - 6.618e-09
+     - 5.983e-09
+     - 7.214e-09
+   * - xu
+     - its temperature exponent
+     - 0.4428
+     - 0.5667
+     - 0.372
+   * - nt0
+     - tail in units at 27 °C
+     - 54.28
+     - 54.82
+     - 53.47
+   * - lam0
+     - tail modulation (1/V)
+     - 0.1002
+     - 0.102
+     - 0.09862
+   * - off0
+     - follower offset at 27 °C (V)
+     - 8.684e-05
+     - 8.005e-05
+     - 9.563e-05
+   * - kv
+     - supply term of vth (V/V)
+     - 0.03645
+     - 0.03499
+     - 0.03802
+   * - kd
+     - supply term of the pair (V/V)
+     - -0.0101
+     - -0.009758
+     - -0.0106
+   * - ku
+     - supply term of the bias current (1/V)
+     - 0.004205
+     - 0.001834
+     - 0.005727
+   * - kn
+     - supply term of the tail ratio (1/V)
+     - -0.1254
+     - -0.1184
+     - -0.1388
+   * - rdc
+     - output resistance at DC (Ω)
+     - 98.05
+     - 111.1
+     - 90.13
+   * - fzero
+     - impedance zero fz (Hz)
+     - 1761
+     - 1786
+     - 1892
+   * - fpole
+     - impedance pole fp (Hz)
+     - 4.194e+05
+     - 4.404e+05
+     - 4.753e+05
+   * - white
+     - white noise (V²/Hz)
+     - 1.771e-12
+     - 1.43e-12
+     - 2.306e-12
+   * - flicker
+     - 1/f noise at 1 Hz (V²/Hz)
+     - 3.061e-10
+     - 2.692e-10
+     - 3.626e-10
+   * - idd
+     - supply current (A)
+     - 6.21e-06
+     - 5.291e-06
+     - 7.222e-06
+
+7.4 Agreement
+-------------
+
+The model and the whole circuit on transistors (core extracted) are compared
+at each corner at the code that the trim gives for that corner's own
+readings at 27 and 85 °C. The largest difference of VREF over the eight box
+temperatures is the row model_agreement, with a limit of 1 mV. The supply
+term is compared as the change of VREF from the corner's supply to 1.62 and
+to 1.98 V at 27 °C, the impedance at 1 kHz and the noise density at 1 Hz
+and 10 kHz at the corner's temperature, all with the bench's load.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - Trimmed code
+     - 13
+     - 13
+     - 12
+   * - Largest difference of VREF, −20 to 85 °C (mV)
+     - 0.254
+     - 0.098
+     - 0.312
+   * - Supply term error, 1.62 and 1.98 V (mV)
+     - 0.131
+     - 0.107
+     - 0.352
+   * - Output impedance at 1 kHz, transistors (Ω)
+     - 113.1
+     - 129.5
+     - 102.0
+   * - Output impedance at 1 kHz, model (Ω)
+     - 112.8
+     - 127.4
+     - 102.0
+   * - Noise at 1 Hz, transistors (nV/√Hz)
+     - 17091
+     - 16016
+     - 18637
+   * - Noise at 1 Hz, model (nV/√Hz)
+     - 17546
+     - 16452
+     - 19104
+   * - Noise at 10 kHz, transistors (nV/√Hz)
+     - 1319
+     - 1179
+     - 1512
+   * - Noise at 10 kHz, model (nV/√Hz)
+     - 1343
+     - 1207
+     - 1531
+
+The curves of VREF over temperature at the trimmed code, model and
+transistors, are shown below for the three corners.
+
+.. figure:: model_agreement.png
+   :alt: VREF of the model and of the transistors at the trimmed code
+
+   VREF against temperature at each corner's trimmed code, whole circuit on
+   transistors (points, core extracted) and model (lines), from the model
+   bench runs ``signoff sim signoff/suivet.toml model --corner C --samples 0``
+   on commit 2bee35f, drawn by tools/plot_datasheet.py.
+
+Over the 20 mismatch samples of tt, each with its own fit, the model bench
+gives 0.18 to 0.56 mV (``make yield`` on commit YIELD_COMMIT). The model keeps binary weights, while a sample's
+bits carry their own mismatch (section 6.1), so these samples show what the
+model leaves out, and no row holds them.
 
 8. Application notes
 ====================

@@ -1235,3 +1235,54 @@ is 0.52 um square.
 LVS refused the estimated wire-load capacitors of suivet_vth, suivet_adda and
 suivet_trim as ideal elements that cannot be drawn. They were removed from
 those cells, since the extraction gives the wiring capacitance.
+
+8. Behavioural model
+====================
+
+Each failure met while the model was fitted is listed with its cause and its
+fix. The figures are from the model bench, ``signoff sim
+signoff/suivet.toml model``, from its schematic form, ``python3
+benches/model.py --schematic tt 1.8 27 FOLDER``, or from a sweep of the
+whole schematic over all 32 codes at −20, 27 and 85 °C (tt), as named.
+
+8.1 Code law as a log ratio
+---------------------------
+
+A code law of the form a + b·ln(I_F/I_A), with the currents counted in
+mirror units and a and b fitted at codes 0 and 31, missed the schematic's
+VREF (all-code sweep) by 1.2 to 1.9 mV at its worst code, and by 2.3 to
+3.2 mV with the tail taken as its drawn 56 units. The vth device of the pair runs in
+moderate inversion (IC 3 to 4), the fb device near weak inversion, and the
+tail current falls by about 1 % from code 0 to code 31 as the pair's source
+drops. The law is now the EKV inverse for each device, with the shape
+taken from a sweep of the pair alone on the schematic amplifier, and the
+tail drifts with the vth device's gate-source swing. With that shape the
+all-code sweep was met within 0.12 mV at every code when the unit current
+was known, and within 0.22 mV with the unit current and tail fitted at
+codes 0 and 31 (schematic form of the bench).
+
+8.2 Supply term as one slope
+----------------------------
+
+One slope of VREF against the supply, the mean of codes 0 and 31, missed
+the change at the trimmed code (13) by 0.45 mV over 1.62 to 1.98 V at tt,
+schematic form of the bench, since the change falls from 7.5 mV at code 0
+to 3.6 mV at code 31, not in a straight line (all-code sweep at 27 °C). The change of vth (13.1 mV) and of the bias
+current are now read directly, and the pair's share is fitted at codes 0
+and 31 as a constant (the fb device's drain is vdd) plus a drift of the
+tail against the mirror units. The error fell to 0.13 mV.
+
+8.3 Pair law with the schematic's own mismatch
+----------------------------------------------
+
+The pair sweep runs on the schematic amplifier, which under a mismatch
+sample draws its own offsets, not those of the extracted core. With that
+sweep the model missed its own mismatch sample by 0.29 to 4.2 mV over 20
+samples at tt (``signoff sim signoff/suivet.toml model --corner tt
+--samples 20``, commit 408473c), since the unit current and the tail took up
+an offset that the pair did not have. The pair is now swept without
+mismatch, and the pair's own offset is fitted from the chain at codes 0 and
+31 together with the unit current and the tail. The same samples then gave
+0.18 to 0.56 mV, and the three corners 0.10 to 0.31 mV (commit 2bee35f).
+The remaining error of a sample comes mostly from its bit weights, which
+the model keeps binary.

@@ -124,6 +124,17 @@ def band_rms(frequency, density, low, high):
     return float(np.sqrt(np.trapezoid(density[inside] ** 2, frequency[inside])))
 
 
+def finish(figure, axis, labels, title, name, legend=7, which="both"):
+    axis.set_xlabel(labels[0])
+    axis.set_ylabel(labels[1])
+    axis.set_title(title, fontsize=9)
+    axis.grid(True, which=which, alpha=0.3)
+    axis.legend(fontsize=legend, ncol=1 if legend > 6 else 2)
+    figure.tight_layout()
+    figure.savefig(os.path.join(DOC, name), metadata=STAMP)
+    plt.close(figure)
+
+
 def plot_psrr(psrr):
     figure, axis = plt.subplots(**FIGURE)
     for code, (frequency, rejection) in psrr.items():
@@ -133,14 +144,8 @@ def plot_psrr(psrr):
             for f, label in [(1, "1 Hz"), (100, "100 Hz"), (1e3, "1 kHz"), (1e4, "10 kHz"),
                              (1e5, "100 kHz"), (1e6, "1 MHz")])
             + f"; least {rejection.min():.1f} dB at {frequency[rejection.argmin()] / 1e3:.0f} kHz")
-    axis.set_xlabel("Frequency (Hz)")
-    axis.set_ylabel("PSRR (dB)")
-    axis.set_title("PSRR, tt, 1.8 V, 27 °C, extracted core", fontsize=9)
-    axis.grid(True, which="both", alpha=0.3)
-    axis.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(os.path.join(DOC, "psrr.png"), metadata=STAMP)
-    plt.close(figure)
+    finish(figure, axis, ("Frequency (Hz)", "PSRR (dB)"),
+           "PSRR, tt, 1.8 V, 27 °C, extracted core", "psrr.png")
 
 
 def plot_noise(noise):
@@ -153,15 +158,9 @@ def plot_noise(noise):
                              (1e5, "100 kHz")])
             + f"; {band_rms(frequency, density, 0.1, 10) * 1e6:.1f} uVrms 0.1 to 10 Hz, "
             f"{band_rms(frequency, density, 0.1, 1e6) * 1e6:.0f} uVrms 0.1 Hz to 1 MHz")
-    axis.set_xlabel("Frequency (Hz)")
-    axis.set_ylabel("Output noise (µV/√Hz)")
     axis.yaxis.set_major_formatter(ticker.FuncFormatter(lambda value, _: f"{value:g}"))
-    axis.set_title("Output noise density, tt, 1.8 V, 27 °C, extracted core", fontsize=9)
-    axis.grid(True, which="both", alpha=0.3)
-    axis.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(os.path.join(DOC, "noise_density.png"), metadata=STAMP)
-    plt.close(figure)
+    finish(figure, axis, ("Frequency (Hz)", "Output noise (µV/√Hz)"),
+           "Output noise density, tt, 1.8 V, 27 °C, extracted core", "noise_density.png")
 
 
 # ----------------------------------------------------------------------------
@@ -273,14 +272,9 @@ def plot_model(comparisons):
                   label=f"{corner}, model")
         print(f"model {corner}: code {code}, largest difference "
               f"{np.abs(rows[:, 2] - rows[:, 1]).max() * 1e3:.3f} mV")
-    axis.set_xlabel("Temperature (°C)")
-    axis.set_ylabel("VREF (mV)")
-    axis.set_title("Model and transistors at the trimmed code, extracted core", fontsize=9)
-    axis.grid(True, alpha=0.3)
-    axis.legend(fontsize=6, ncol=2)
-    figure.tight_layout()
-    figure.savefig(os.path.join(DOC, "model_agreement.png"), metadata=STAMP)
-    plt.close(figure)
+    finish(figure, axis, ("Temperature (°C)", "VREF (mV)"),
+           "Model and transistors at the trimmed code, extracted core", "model_agreement.png",
+           legend=6, which="major")
 
 
 def main():
