@@ -535,7 +535,7 @@ message that names the fault. The cases are listed below.
 --------------
 
 The trim was run on the model over 200 parts at each corner by ``make
-yield`` (tools/trim_yield.py) on commit YIELD_COMMIT. Each part is the corner's
+yield`` (tools/trim_yield.py) on commit d06c2c5. Each part is the corner's
 fitted model with its terms moved by a random mixture (numpy seed 20261) of
 the deviations found in 20 fixed-seed mismatch samples of the model bench at
 tt, the trim mirror's drawn bit weights included, so the correlation
@@ -661,7 +661,7 @@ commit 2bee35f), against the 1 mV limit, so the fault is caught.
 --------------------
 
 The main terms of the three corners are listed below, from the model bench
-runs of ``make yield`` on commit YIELD_COMMIT. "Suivet trim yield on the model",
+runs of ``make yield`` on commit d06c2c5. "Suivet trim yield on the model",
 section 5, lists every term.
 
 .. list-table::
@@ -852,7 +852,7 @@ transistors, are shown below for the three corners.
    on commit 2bee35f, drawn by tools/plot_datasheet.py.
 
 Over the 20 mismatch samples of tt, each with its own fit, the model bench
-gives 0.18 to 0.56 mV (``make yield`` on commit YIELD_COMMIT). The model keeps binary weights, while a sample's
+gives 0.18 to 0.56 mV (``make yield`` on commit d06c2c5). The model keeps binary weights, while a sample's
 bits carry their own mismatch (section 6.1), so these samples show what the
 model leaves out, and no row holds them.
 

@@ -25,7 +25,7 @@ The start-up kicks the bias source until its current passes about half of its no
 
 ## 2. Results
 
-The table below gives each row of the specification and of the project. Typ is the typical corner (tt, 1.8 V, 27 °C); Min and Max run over tt, the slow corner (ss, 1.62 V, −20 °C) and the fast corner (ff, 1.98 V, 85 °C), and over 20 fixed-seed mismatch samples at each corner where the conditions say so. Every figure comes from the run `signoff run signoff/suivet.toml` of commit 3badb8d (verdict SIGNOFF OPEN), with the core (suivet_vth, suivet_adda, suivet_trim) extracted from its layout and the bias source, start-up and follower as schematics with estimated wire loads. No model is built yet.
+The table below gives each row of the specification and of the project. Typ is the typical corner (tt, 1.8 V, 27 °C); Min and Max run over tt, the slow corner (ss, 1.62 V, −20 °C) and the fast corner (ff, 1.98 V, 85 °C), and over 20 fixed-seed mismatch samples at each corner where the conditions say so. Every figure comes from the run `signoff run signoff/suivet.toml` of commit 3badb8d (verdict SIGNOFF OPEN), with the core (suivet_vth, suivet_adda, suivet_trim) extracted from its layout and the bias source, start-up and follower as schematics with estimated wire loads. The model row comes from the model bench runs of `make yield` on commit d06c2c5, which compare the Verilog-A model with the whole circuit on transistors (core extracted) at each corner's trimmed code. Over 200 parts a corner on the model, the trim yield is 100 % against 75 ppm/°C and 93.5 to 97.5 % against the 30 ppm/°C stretch (doc/trim_yield.rst).
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Status |
 |---|---|---|---|---|---|---|---|
@@ -47,7 +47,7 @@ The table below gives each row of the specification and of the project. Typ is t
 | Power-up overshoot (powerup_overshoot) | code 16 | 1.5 | 4.5 | 4.5 | % | ≤ 10 | met |
 | Overshoot with mismatch (powerup_overshoot_mismatch) | 60 samples | 1.3 | | 6.0 | % | ≤ 10 | met |
 | Phase margin (phase_margin) | every loop, codes 0 and 31, 6 pF | 55.4 | 56.1 | | ° | ≥ 50 | met |
-| Model against transistors (model_agreement) | | | | | mV | ≤ 1 | not built, pending |
+| Model against transistors (model_agreement) | trimmed code, −20 to 85 °C, every corner | 0.098 | 0.254 | 0.312 | mV | ≤ 1 | met |
 
 The noise is an estimate from .noise on the static circuit in the connect phase, since ngspice has no periodic noise analysis. It is worst at code 31 at every corner. There the drawn core gives 25.6 to 31.4 uVrms, the bias source 25.0 to 28.7 uVrms through the extractor, which moves 0.16 to 0.23 V per unit of ln I_B in strong inversion, and the follower 9.5 to 10.5 uVrms. The wideband figure is what one SAR sample sees, and no row holds it. The trim reads VREF at 27 and 85 °C at code 0, where the slope lies between 10.9 and 12.0 mV over the 60 samples, and picks code 11 (1 sample), 12 (25) or 13 (34). The design notes record the crossings of process, supply and temperature (section 2), which held every row.
 
