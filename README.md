@@ -25,7 +25,7 @@ The start-up kicks the bias source until its current passes about half of its no
 
 ## 2. Results
 
-The table below gives each row of the specification and of the project. Typ is the typical corner (tt, 1.8 V, 27 °C); Min and Max run over tt, the slow corner (ss, 1.62 V, −20 °C) and the fast corner (ff, 1.98 V, 85 °C), and over 20 fixed-seed mismatch samples at each corner where the conditions say so. Every figure comes from the run `signoff run signoff/suivet.toml` of commit 3badb8d (verdict SIGNOFF OPEN), with the core (suivet_vth, suivet_adda, suivet_trim) extracted from its layout and the bias source, start-up and follower as schematics with estimated wire loads. The model row comes from the model bench runs of `make yield` on commit d06c2c5, which compare the Verilog-A model with the whole circuit on transistors (core extracted) at each corner's trimmed code. Over 200 parts a corner on the model, the trim yield is 100 % against 75 ppm/°C and 93.5 to 97.5 % against the 30 ppm/°C stretch (doc/trim_yield.rst).
+The table below gives each row of the specification and of the project. Typ is the typical corner (tt, 1.8 V, 27 °C); Min and Max run over tt, the slow corner (ss, 1.62 V, −20 °C) and the fast corner (ff, 1.98 V, 85 °C), and over 20 fixed-seed mismatch samples at each corner where the conditions say so. Every figure comes from the run `signoff run signoff/suivet.toml` of commit dc8a726 in CI on a clean clone (verdict SIGNOFF PASS), with the core (suivet_vth, suivet_adda, suivet_trim) extracted from its layout and the bias source, start-up and follower as schematics with estimated wire loads. The earlier run of commit 3badb8d, before the model, gave the same figures for every other row. The model row compares the Verilog-A model with the whole circuit on transistors (core extracted) at each corner's trimmed code. Over 200 parts a corner on the model, `make yield` on commit d06c2c5 gives a trim yield of 100 % against 75 ppm/°C and 93.5 to 97.5 % against the 30 ppm/°C stretch ("Suivet trim yield on the model", section 1).
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Status |
 |---|---|---|---|---|---|---|---|
@@ -51,7 +51,7 @@ The table below gives each row of the specification and of the project. Typ is t
 
 The noise is an estimate from .noise on the static circuit in the connect phase, since ngspice has no periodic noise analysis. It is worst at code 31 at every corner. There the drawn core gives 25.6 to 31.4 uVrms, the bias source 25.0 to 28.7 uVrms through the extractor, which moves 0.16 to 0.23 V per unit of ln I_B in strong inversion, and the follower 9.5 to 10.5 uVrms. The wideband figure is what one SAR sample sees, and no row holds it. The trim reads VREF at 27 and 85 °C at code 0, where the slope lies between 10.9 and 12.0 mV over the 60 samples, and picks code 11 (1 sample), 12 (25) or 13 (34). The design notes record the crossings of process, supply and temperature (section 2), which held every row.
 
-The core configuration, `signoff run signoff/suivet_core.toml` of the same commit, passes DRC, LVS and the extraction, catches the planted layout fault, and ends SIGNOFF OPEN. Its one row, the TC after trim, is met by the extracted core in every sample (17.2 to 28.1 ppm/°C), but signoff holds it open because the bench runs the whole reference and the bias source, start-up and follower are not drawn.
+The main configuration also catches both planted faults of its circuits: the bias capacitor on the wrong node takes the phase margin to 2.5° at fast, and trim bit 3 drawn with four units takes the model's error to 13.5 to 15.0 mV. The core configuration, `signoff run signoff/suivet_core.toml` of the same commit, passes DRC, LVS and the extraction, catches the planted layout fault, and ends SIGNOFF OPEN. Its one row, the TC after trim, is met by the extracted core in every sample (17.2 to 28.1 ppm/°C), but signoff holds it open because the bench runs the whole reference and the bias source, start-up and follower are not drawn.
 
 VREF against temperature at five codes (tt schematic) and the power-up transient at code 16 (tt, extracted core) are shown below, both made by `make plots` (tools/plot_curves.py). The short spikes after start are the 1 pF sampling capacitor being connected every 10 us.
 
@@ -121,8 +121,8 @@ The wall time of each bench at tt, one `signoff sim signoff/suivet.toml BENCH --
 | tc (one sample) | 14 s |
 | model (block runs, fit, model and transistors) | 30 s |
 
-The whole `signoff run signoff/suivet.toml` took 6 min 54 s of wall time and 51 min of CPU on 8 cores, and `signoff run signoff/suivet_core.toml` 1 min 33 s.
+Before the model bench was added, one whole `signoff run signoff/suivet.toml` took 6 min 54 s of wall time and 51 min of CPU on 8 cores, and `signoff run signoff/suivet_core.toml` 1 min 33 s. `make yield` takes about 20 min of wall time on two cores, most of it in the 20 mismatch samples of the model bench.
 
 ## 7. CI
 
-`.ci/run` prints its wall time on its last line. On a clean clone of commit 9a04d8a on 8 cores, with an empty HOME, it took 530 s: pytest passed 83 tests, and both `signoff run signoff/suivet.toml` and `signoff run signoff/suivet_core.toml` ended with SIGNOFF OPEN (exit 0). The CI time budget is 30 minutes on 8 cores.
+`.ci/run` prints its wall time on its last line. On a clean clone of commit dc8a726 on 8 cores, with an empty HOME, it took 505 s: pytest passed 122 tests, `signoff run signoff/suivet.toml` ended with SIGNOFF PASS and `signoff run signoff/suivet_core.toml` with SIGNOFF OPEN (exit 0). In that run the spec check of the main configuration took 386 s and its faults 28 s. The CI time budget is 30 minutes on 8 cores.
