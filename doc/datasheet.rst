@@ -86,8 +86,9 @@ and follower as schematics.
 
 Most figures come from ``signoff run signoff/suivet.toml`` of commit 3badb8d
 and are kept as that run gave them. The cells and the layout have changed in
-their comments only since then. The trimmed VREF comes from the tc runs of
-section 4.2. The figures are listed below.
+their comments only since then, and the run of commit dc8a726 in CI gave
+the same figures and the model row. The trimmed VREF comes from the tc runs
+of section 4.2. The figures are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -253,7 +254,7 @@ section 4.2. The figures are listed below.
      - 0.312
      - mV
      - model against extracted
-     - ``signoff sim signoff/suivet.toml model`` at each corner, 2bee35f
+     - ``signoff run signoff/suivet.toml``, dc8a726
 
 ngspice has no periodic noise analysis, so both noise rows are estimates from
 .noise on the static circuit in the connect phase. The wideband figure is
@@ -654,8 +655,9 @@ blocks and what each gives are listed below.
 The code law is fitted at codes 0 and 31 only and counts binary units, so a
 bit drawn with the wrong number of units shows at the trimmed code. The
 planted fault of bit 3 drawn with four units moves the model's error at the
-trimmed code to 13.8 mV at tt (the model bench on a patched copy of
-commit 2bee35f), against the 1 mV limit, so the fault is caught.
+trimmed code to 13.5 to 15.0 mV over the three corners in ``signoff run
+signoff/suivet.toml`` of commit dc8a726, against the 1 mV limit, so the
+fault is caught.
 
 7.3 Terms per corner
 --------------------
