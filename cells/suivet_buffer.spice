@@ -5,10 +5,10 @@
 .subckt suivet_buffer vdd vss ib inp inn out
 
 * Bias mirror
-XMNB   ib     ib     vss    vss    sky130_fd_pr__nfet_01v8     W=2        L=2        nf=1       ad=0.58    as=0.58    pd=4.58    ps=4.58         $ 200 nA diode, IC 0.2
-XMNT1  tail   ib     vss    vss    sky130_fd_pr__nfet_01v8     W=2        L=2        nf=1       ad=0.58    as=0.58    pd=4.58    ps=4.58         $ 200 nA, VDS 0.18 V at the slow corner
+XMNB   ib     ib     vss    vss    sky130_fd_pr__nfet_01v8     W=2        L=2        nf=1       ad=0.58    as=0.58    pd=4.58    ps=4.58         $ 174 to 233 nA diode over the corners, 202 nA at tt
+XMNT1  tail   ib     vss    vss    sky130_fd_pr__nfet_01v8     W=2        L=2        nf=1       ad=0.58    as=0.58    pd=4.58    ps=4.58         $ one unit of the tail, VDS 0.22 V at the slow corner
 XMNT2  tail   ib     vss    vss    sky130_fd_pr__nfet_01v8     W=2        L=2        nf=1       ad=0.58    as=0.58    pd=4.58    ps=4.58         $ as XMNT1
-XMNS1  out    ib     vss    vss    sky130_fd_pr__nfet_01v8     W=2        L=2        nf=1       ad=0.58    as=0.58    pd=4.58    ps=4.58         $ 16 units of 200 nA give 3.3 uA, for gm2 of 50 uS at the fast corner
+XMNS1  out    ib     vss    vss    sky130_fd_pr__nfet_01v8     W=2        L=2        nf=1       ad=0.58    as=0.58    pd=4.58    ps=4.58         $ 16 units give 2.8 to 3.8 uA (3.3 at tt), for gm2 of 57 to 59 uS
 XMNS2  out    ib     vss    vss    sky130_fd_pr__nfet_01v8     W=2        L=2        nf=1       ad=0.58    as=0.58    pd=4.58    ps=4.58         $ as XMNS1, own mismatch draw
 XMNS3  out    ib     vss    vss    sky130_fd_pr__nfet_01v8     W=2        L=2        nf=1       ad=0.58    as=0.58    pd=4.58    ps=4.58         $ as XMNS1, own mismatch draw
 XMNS4  out    ib     vss    vss    sky130_fd_pr__nfet_01v8     W=2        L=2        nf=1       ad=0.58    as=0.58    pd=4.58    ps=4.58         $ as XMNS1, own mismatch draw
@@ -39,7 +39,7 @@ XMPO   out    vo1    vdd    vdd    sky130_fd_pr__pfet_01v8     W=64       L=1   
 * Miller compensation
 * XMZ sits in triode with its gate on vdd, at 2.2 to 9.5/gm2 (34 to 179 kohm)
 * over the corners and crossings, so the Miller zero stays in the left half plane.
-XCC    vo1    zero                 sky130_fd_pr__cap_mim_m3_1  W=29.85    L=29.85                                                                $ Miller capacitor, 1.8 pF for 60 degrees with 6 pF on out
+XCC    vo1    zero                 sky130_fd_pr__cap_mim_m3_1  W=29.85    L=29.85                                                                $ Miller capacitor, 1.8 pF for 63 to 91 degrees with 6 pF on out
 XMZ    zero   vdd    out    vss    sky130_fd_pr__nfet_01v8_lvt W=0.5      L=3.5      nf=1       ad=0.145   as=0.145   pd=1.58    ps=1.58         $ 4.0/gm2 at tt, long for a high triode resistance
 
 * Wire loads

@@ -33,67 +33,67 @@ XMS4   d      select4 bit4  vdd  sky130_fd_pr__pfet_01v8 W=16 L=0.5 nf=1 ad=4.64
 * ----------------------------------------------------------------------------
 * Fixed section, 8 units
 * ----------------------------------------------------------------------------
-* Unit W=1.5 L=15 at 6.25 nA, in weak inversion (gm/Id about 17 /V). The
-* long gate gives 22 um2 a unit for matching and keeps the diode drain above
-* 0.45 V at the slow corner.
-XMF01  fixed  g vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 6.25 nA, 22 um2 for matching, fixed share of the gain
-XMF02  fixed  g vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 6.25 nA, 22 um2 for matching, fixed share of the gain
-XMF03  fixed  g vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 6.25 nA, 22 um2 for matching, fixed share of the gain
-XMF04  fixed  g vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 6.25 nA, 22 um2 for matching, fixed share of the gain
-XMF05  fixed  g vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 6.25 nA, 22 um2 for matching, fixed share of the gain
-XMF06  fixed  g vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 6.25 nA, 22 um2 for matching, fixed share of the gain
-XMF07  fixed  g vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 6.25 nA, 22 um2 for matching, fixed share of the gain
-XMF08  fixed  g vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 6.25 nA, 22 um2 for matching, fixed share of the gain
+* Unit W=1.5 L=15 at 5.5 to 7.7 nA over the corners (6.5 nA at tt), near
+* weak inversion (gm/Id 15 to 20 /V). The long gate gives 22 um2 a unit for
+* matching and keeps the diode drain (mir_g) at 0.57 V at the slow corner.
+XMF01  fixed  g vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 22 um2 for matching, fixed share of the gain
+XMF02  fixed  g vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 22 um2 for matching, fixed share of the gain
+XMF03  fixed  g vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 22 um2 for matching, fixed share of the gain
+XMF04  fixed  g vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 22 um2 for matching, fixed share of the gain
+XMF05  fixed  g vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 22 um2 for matching, fixed share of the gain
+XMF06  fixed  g vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 22 um2 for matching, fixed share of the gain
+XMF07  fixed  g vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 22 um2 for matching, fixed share of the gain
+XMF08  fixed  g vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 22 um2 for matching, fixed share of the gain
 
 * ----------------------------------------------------------------------------
 * Bit 0, 1 unit
 * ----------------------------------------------------------------------------
-XM0A01 bit0   g vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 6.25 nA, one LSB of mirror gain, 22 um2 for matching
+XM0A01 bit0   g vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ one LSB of mirror gain, 22 um2 for matching
 
 * ----------------------------------------------------------------------------
 * Bit 1, 2 units
 * ----------------------------------------------------------------------------
-XM1A01 bit1   g vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 6.25 nA, one LSB of mirror gain, 22 um2 for matching
-XM1A02 bit1   g vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 6.25 nA, one LSB of mirror gain, 22 um2 for matching
+XM1A01 bit1   g vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ one LSB of mirror gain, 22 um2 for matching
+XM1A02 bit1   g vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ one LSB of mirror gain, 22 um2 for matching
 
 * ----------------------------------------------------------------------------
 * Bit 2, 4 units
 * ----------------------------------------------------------------------------
-XM2A01 bit2   g vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 6.25 nA, one LSB of mirror gain, 22 um2 for matching
-XM2A02 bit2   g vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 6.25 nA, one LSB of mirror gain, 22 um2 for matching
-XM2A03 bit2   g vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 6.25 nA, one LSB of mirror gain, 22 um2 for matching
-XM2A04 bit2   g vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 6.25 nA, one LSB of mirror gain, 22 um2 for matching
+XM2A01 bit2   g vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ one LSB of mirror gain, 22 um2 for matching
+XM2A02 bit2   g vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ one LSB of mirror gain, 22 um2 for matching
+XM2A03 bit2   g vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ one LSB of mirror gain, 22 um2 for matching
+XM2A04 bit2   g vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ one LSB of mirror gain, 22 um2 for matching
 
 * ----------------------------------------------------------------------------
 * Bit 3, 8 units
 * ----------------------------------------------------------------------------
-XM3A01 bit3   g vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 6.25 nA, one LSB of mirror gain, 22 um2 for matching
-XM3A02 bit3   g vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 6.25 nA, one LSB of mirror gain, 22 um2 for matching
-XM3A03 bit3   g vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 6.25 nA, one LSB of mirror gain, 22 um2 for matching
-XM3A04 bit3   g vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 6.25 nA, one LSB of mirror gain, 22 um2 for matching
-XM3A05 bit3   g vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 6.25 nA, one LSB of mirror gain, 22 um2 for matching
-XM3A06 bit3   g vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 6.25 nA, one LSB of mirror gain, 22 um2 for matching
-XM3A07 bit3   g vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 6.25 nA, one LSB of mirror gain, 22 um2 for matching
-XM3A08 bit3   g vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 6.25 nA, one LSB of mirror gain, 22 um2 for matching
+XM3A01 bit3   g vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ one LSB of mirror gain, 22 um2 for matching
+XM3A02 bit3   g vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ one LSB of mirror gain, 22 um2 for matching
+XM3A03 bit3   g vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ one LSB of mirror gain, 22 um2 for matching
+XM3A04 bit3   g vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ one LSB of mirror gain, 22 um2 for matching
+XM3A05 bit3   g vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ one LSB of mirror gain, 22 um2 for matching
+XM3A06 bit3   g vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ one LSB of mirror gain, 22 um2 for matching
+XM3A07 bit3   g vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ one LSB of mirror gain, 22 um2 for matching
+XM3A08 bit3   g vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ one LSB of mirror gain, 22 um2 for matching
 
 * ----------------------------------------------------------------------------
 * Bit 4, 16 units
 * ----------------------------------------------------------------------------
-XM4A01 bit4   g vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 6.25 nA, one LSB of mirror gain, 22 um2 for matching
-XM4A02 bit4   g vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 6.25 nA, one LSB of mirror gain, 22 um2 for matching
-XM4A03 bit4   g vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 6.25 nA, one LSB of mirror gain, 22 um2 for matching
-XM4A04 bit4   g vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 6.25 nA, one LSB of mirror gain, 22 um2 for matching
-XM4A05 bit4   g vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 6.25 nA, one LSB of mirror gain, 22 um2 for matching
-XM4A06 bit4   g vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 6.25 nA, one LSB of mirror gain, 22 um2 for matching
-XM4A07 bit4   g vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 6.25 nA, one LSB of mirror gain, 22 um2 for matching
-XM4A08 bit4   g vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 6.25 nA, one LSB of mirror gain, 22 um2 for matching
-XM4A09 bit4   g vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 6.25 nA, one LSB of mirror gain, 22 um2 for matching
-XM4A10 bit4   g vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 6.25 nA, one LSB of mirror gain, 22 um2 for matching
-XM4A11 bit4   g vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 6.25 nA, one LSB of mirror gain, 22 um2 for matching
-XM4A12 bit4   g vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 6.25 nA, one LSB of mirror gain, 22 um2 for matching
-XM4A13 bit4   g vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 6.25 nA, one LSB of mirror gain, 22 um2 for matching
-XM4A14 bit4   g vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 6.25 nA, one LSB of mirror gain, 22 um2 for matching
-XM4A15 bit4   g vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 6.25 nA, one LSB of mirror gain, 22 um2 for matching
-XM4A16 bit4   g vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 6.25 nA, one LSB of mirror gain, 22 um2 for matching
+XM4A01 bit4   g vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ one LSB of mirror gain, 22 um2 for matching
+XM4A02 bit4   g vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ one LSB of mirror gain, 22 um2 for matching
+XM4A03 bit4   g vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ one LSB of mirror gain, 22 um2 for matching
+XM4A04 bit4   g vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ one LSB of mirror gain, 22 um2 for matching
+XM4A05 bit4   g vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ one LSB of mirror gain, 22 um2 for matching
+XM4A06 bit4   g vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ one LSB of mirror gain, 22 um2 for matching
+XM4A07 bit4   g vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ one LSB of mirror gain, 22 um2 for matching
+XM4A08 bit4   g vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ one LSB of mirror gain, 22 um2 for matching
+XM4A09 bit4   g vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ one LSB of mirror gain, 22 um2 for matching
+XM4A10 bit4   g vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ one LSB of mirror gain, 22 um2 for matching
+XM4A11 bit4   g vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ one LSB of mirror gain, 22 um2 for matching
+XM4A12 bit4   g vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ one LSB of mirror gain, 22 um2 for matching
+XM4A13 bit4   g vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ one LSB of mirror gain, 22 um2 for matching
+XM4A14 bit4   g vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ one LSB of mirror gain, 22 um2 for matching
+XM4A15 bit4   g vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ one LSB of mirror gain, 22 um2 for matching
+XM4A16 bit4   g vdd vdd sky130_fd_pr__pfet_01v8 W=1.5 L=15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ one LSB of mirror gain, 22 um2 for matching
 
 .ends suivet_trim
