@@ -8,12 +8,12 @@
 
 * bias and start-up
 xbias    vdd vss vbp vbn bias_loop bias_loop ib_vth ib_adda ib_buf  suivet_bias
-xstartup vdd vss vbn vbp vcore ib_vth                    suivet_startup
+xstartup vdd vss vbn vbp bias_loop vcore ib_vth run           suivet_startup
 
 * core: extractor, amplifier, trim mirror
 xcore    vdd vss ib_vth ib_adda trim0 trim1 trim2 trim3 trim4 vcore vcore  suivet_core
 
 * follower
-xbuffer  vdd vss ib_buf vcore vref vref                  suivet_buffer
+xbuffer  vdd vss ib_buf run vcore vref vref              suivet_buffer
 
 .ends suivet

@@ -2,7 +2,7 @@
 * suivet_buffer.spice    Two-stage follower driving the VREF pin
 * ============================================================================
 
-.subckt suivet_buffer vdd vss ib inp inn out
+.subckt suivet_buffer vdd vss ib run inp inn out
 
 * Bias mirror
 XMNB   ib     ib     vss    vss    sky130_fd_pr__nfet_01v8     W=2        L=2        nf=1       ad=0.58    as=0.58    pd=4.58    ps=4.58         $ 174 to 233 nA diode over the corners, 202 nA at tt
@@ -35,6 +35,8 @@ XMP2   vo1    mirror vdd    vdd    sky130_fd_pr__pfet_01v8     W=10       L=2.5 
 
 * Output stage
 XMPO   out    vo1    vdd    vdd    sky130_fd_pr__pfet_01v8     W=64       L=1        nf=1       ad=18.56   as=18.56   pd=128.58  ps=128.58       $ weak inversion, 51 nA/sq as the load
+
+XMOFF  vo1    run    vdd    vdd    sky130_fd_pr__pfet_01v8     W=0.42     L=0.5      nf=1       ad=0.1218  as=0.1218  pd=1.42    ps=1.42         $ holds the output device off while run is low
 
 * Miller compensation
 * XMZ sits in triode with its gate on vdd, at 2.2 to 9.5/gm2 (34 to 179 kohm)
