@@ -87,12 +87,32 @@ blocks:
 	done
 
 # drawn core, Magic batch run on the kit's device generators
+# The script writes build/layout/suivet_core.gds below its working folder,
+# so Magic runs in a scratch folder and its GDS replaces the last one only
+# when the run succeeds.
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
 layout:
+	@if [ -z "$(PDK_ROOT)" ]; then \
+	  echo "make layout: PDK_ROOT is not set; point it at the folder that holds sky130A" >&2; \
+	  exit 1; \
+	fi
+	@if [ ! -f "$(MAGICRC)" ]; then \
+	  echo "make layout: PDK_ROOT=$(PDK_ROOT) holds no sky130A kit ($(MAGICRC) is missing)" >&2; \
+	  exit 1; \
+	fi
 	@mkdir -p build/layout
-	@rm -f build/layout/suivet_core.gds
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
-	  layout/suivet_core.tcl > build/layout/suivet_core.log 2>&1
-	@test -s build/layout/suivet_core.gds || { tail -n 20 build/layout/suivet_core.log; exit 1; }
+	@scratch=$$(mktemp -d build/layout/magic.XXXXXX) && mkdir -p $$scratch/build/layout && \
+	if (cd $$scratch && magic -dnull -noconsole -rcfile "$(MAGICRC)" \
+	      $(CURDIR)/layout/suivet_core.tcl) > build/layout/suivet_core.log 2>&1 && \
+	   [ -s $$scratch/build/layout/suivet_core.gds ]; then \
+	  mv -f $$scratch/build/layout/suivet_core.gds build/layout/suivet_core.gds; \
+	  rm -rf $$scratch; \
+	else \
+	  rm -rf $$scratch; tail -n 20 build/layout/suivet_core.log; \
+	  echo "make layout: Magic failed; build/layout/suivet_core.gds is left as it was" >&2; \
+	  exit 1; \
+	fi
 
 # README picture of the drawn core
 layout-plot: layout

@@ -3,8 +3,8 @@
 * lowstart.sp            Recovery from a held low bias current
 * ============================================================================
 * The supply is on from the start. The initial operating point holds the
-* clamp gate of the bias core at 0.65 V, where I_B is 3 to 10 % of its
-* nominal value, and the transient then lets it go.
+* clamp gate of the bias core at 0.58 V, a low-current state of the bias
+* source, and the transient then lets it go.
 
 .include ../cells/suivet.spice
 .include load.spice
@@ -12,11 +12,13 @@
 
 .ic v(xdut.bias_loop)=0.58
 
+.param code=16
+
 vsupply  vsrc  0  dc {vdd}
 rsupply  vsrc  vdd  10
 
-* mid-scale code through 1 kohm
-xpins  trim0 trim1 trim2 trim3 trim4  suivet_trim_pins code=16
+* trim code through 1 kohm
+xpins  trim0 trim1 trim2 trim3 trim4  suivet_trim_pins code={code}
 
 xdut  vdd 0 trim0 trim1 trim2 trim3 trim4 vref  suivet
 

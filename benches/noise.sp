@@ -14,23 +14,9 @@
 
 .param code=16
 
-* supply at its final value through source impedance; the ramp belongs to
-* the power-up testbench, since .op would read its 0 V start
-vsupply  vsrc  0  dc {vdd} ac 1
-rsupply  vsrc  vdd  10
-
-* trim code through 1 kohm
-xpins  trim0 trim1 trim2 trim3 trim4  suivet_trim_pins code={code}
-
-xdut  vdd 0 trim0 trim1 trim2 trim3 trim4 vref  suivet
-
-* live point of the bias source, a guess for the first iterations only
-.nodeset v(xdut.vbp)={vdd-1.0} v(xdut.vbn)=0.95 v(xdut.bias_loop)=1.07
-
-* output load held in the connect phase, 6 pF on vref
-xload  vref pconn pdis 0  suivet_load
-vdis   pdis   0  dc 0
-vconn  pconn  0  dc {vdd}
+* settled supply, trim pins, reference and load in the connect phase; the
+* ramp belongs to the power-up testbench, since .op would read its 0 V start
+.include static.spice
 
 .control
 * vectors made before the first analysis live in the constant plot, so

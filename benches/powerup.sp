@@ -1,4 +1,4 @@
-* Suivet power-up at mid-scale code, whole circuit
+* Suivet power-up at a trim code, whole circuit
 * ============================================================================
 * powerup.sp             Power-up, settled VREF and supply current
 * ============================================================================
@@ -7,12 +7,14 @@
 .include load.spice
 .include trim_pins.spice
 
+.param code=16
+
 * supply ramp through source impedance
 vsupply  vsrc  0  pwl(0 0 10u {vdd})
 rsupply  vsrc  vdd  10
 
-* mid-scale code through 1 kohm
-xpins  trim0 trim1 trim2 trim3 trim4  suivet_trim_pins code=16
+* trim code through 1 kohm
+xpins  trim0 trim1 trim2 trim3 trim4  suivet_trim_pins code={code}
 
 xdut  vdd 0 trim0 trim1 trim2 trim3 trim4 vref  suivet
 
@@ -25,9 +27,9 @@ vconn  pconn  0  pulse(0 {vdd} 5.1u 2n 2n 4.796u 10u)
 save v(vref) i(vsupply)
 tran 20n 1m 0 50n
 wrdata powerup.txt v(vref) i(vsupply)
-meas tran idd_avg avg i(vsupply) from=990u to=1000u
-let idd_ua = -idd_avg*1e6
-print idd_ua
+* averaged as a positive vector, so meas prints the supply current alone
+let supply_ua = -i(vsupply)*1e6
+meas tran idd_ua avg supply_ua from=990u to=1000u
 .endc
 
 .end

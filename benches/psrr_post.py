@@ -5,7 +5,8 @@
 import os
 import sys
 
-sys.path.insert(0, os.getcwd())
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
 from suivet.measure import MeasureError, worst  # noqa: E402
 from suivet.operating import live_or_exit, read_table  # noqa: E402
 

@@ -8,7 +8,8 @@ import sys
 
 import numpy as np
 
-sys.path.insert(0, os.getcwd())
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
 from suivet.measure import MeasureError, phase_margin_deg, tian_loop_gain  # noqa: E402
 from suivet.operating import live_or_exit  # noqa: E402
 

@@ -5,6 +5,14 @@
 * steps it with alterparam and reset.
 
 .subckt suivet_trim_pins trim0 trim1 trim2 trim3 trim4 code=16
+
+* code check
+* A code outside 0 to 31, or not an integer, makes this source NaN, and
+* ngspice stops with the source's name in its message. A .if cannot do it
+* here, since any .if in a deck leaves the kit's rescap parameters undefined.
+itrim_code_must_be_an_integer_from_0_to_31  pin0  0
++ dc {sqrt((code >= 0 && code <= 31 && code == floor(code)) ? 0 : -1)}
+
 vtrim0  pin0  0  dc {vdd*(floor(code/1)  - 2*floor(code/2))}
 vtrim1  pin1  0  dc {vdd*(floor(code/2)  - 2*floor(code/4))}
 vtrim2  pin2  0  dc {vdd*(floor(code/4)  - 2*floor(code/8))}

@@ -3,46 +3,36 @@
 # ============================================================================
 
 import os
+import re
+import tomllib
 
+from suivet.operating import is_live
 from suivet.spice import Simulator, SpiceError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TOP = os.path.join(ROOT, "cells", "suivet.spice")
 LOAD = os.path.join(ROOT, "benches", "load.spice")
 PINS = os.path.join(ROOT, "benches", "trim_pins.spice")
+STATIC = os.path.join(ROOT, "benches", "static.spice")
 
 READ_COLD = 27.0
 READ_HOT = 85.0
 BOX_TEMPERATURES = [-20.0, -5.0, 10.0, 25.0, 40.0, 55.0, 70.0, 85.0]
 
-# the whole reference in the connect phase, 6 pF on vref, code as a parameter
-STATIC_BENCH = """
-.param code=0
-
-vsupply  vsrc  0  dc {vdd}
-rsupply  vsrc  vdd  10
-
-xpins  trim0 trim1 trim2 trim3 trim4  suivet_trim_pins code={code}
-
-xdut  vdd 0 trim0 trim1 trim2 trim3 trim4 vref  suivet
-.nodeset v(xdut.vbp)={vdd-1.0} v(xdut.vbn)=0.95 v(xdut.bias_loop)=1.07
-
-xload  vref pconn pdis 0  suivet_load
-vdis   pdis   0  dc 0
-vconn  pconn  0  dc {vdd}
-"""
-
 
 def write_deck(path, includes, options="reltol=1e-5"):
+    """The static testbench on the given models and cells, code as a parameter."""
     lines = ["* Suivet static reference, VREF against code and temperature"]
     lines += [f".include {name}" for name in includes]
-    lines += [f".include {TOP}", f".include {LOAD}", f".include {PINS}", f".options {options}", STATIC_BENCH, ".end"]
+    lines += [f".include {TOP}", f".include {LOAD}", f".include {PINS}", f".options {options}",
+              ".param code=0", f".include {STATIC}", ".end"]
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")
 
 
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech",
                    "combined", "sky130.lib.spice")
+LIMITS = os.path.join(ROOT, "signoff", "suivet.limits.toml")
 CELLS = ["suivet_bias", "suivet_startup", "suivet_vth", "suivet_adda", "suivet_trim",
          "suivet_core", "suivet_buffer"]
 
@@ -56,6 +46,54 @@ def write_schematic_header(folder, process="tt", vdd=1.8, cells=True):
     with open(header, "w") as handle:
         handle.write("\n".join(lines) + "\n")
     return header
+
+
+def corner_setting(name):
+    """Process, supply, temperature, res and cap of a corner of the specification."""
+    with open(LIMITS, "rb") as handle:
+        corners = {corner["name"]: corner for corner in tomllib.load(handle)["corner"]}
+    if name not in corners:
+        raise ValueError(f"{LIMITS} has no corner {name}")
+    corner = corners[name]
+    return (corner["process"], float(corner["vdd"]), float(corner["temp"]),
+            corner.get("res", "typical"), corner.get("cap", "typical"))
+
+
+def write_kit_header(path, name):
+    """The kit's model lines of one corner with its supply and temperature.
+
+    The corner's section of the kit library is written out with absolute
+    includes, and its resistor and capacitor corners are swapped in, as
+    signoff does in its own headers.
+    """
+    process, vdd, temperature, res, cap = corner_setting(name)
+    with open(KIT) as handle:
+        text = handle.read()
+    section = re.search(rf"^\.lib {process}\s*$(.*?)^\.endl {process}\s*$", text, re.M | re.S)
+    if not section:
+        raise ValueError(f"{KIT} has no section {process}")
+    folder = os.path.dirname(KIT)
+    lines = [f"* {name}: {process}, {vdd:g} V, {temperature:g} C, res {res}, cap {cap}"]
+    for line in section.group(1).splitlines():
+        include = re.match(r"^\.include\s+(\S+)\s*$", line)
+        if include:
+            target = include.group(1)
+            if target.startswith("rescap/"):
+                suffix = "__lin" if target.endswith("__lin.spice") else ""
+                target = f"rescap/res_{res}__cap_{cap}{suffix}.spice"
+            for kind, level in (("res", res), ("cap", cap)):
+                if target == f"continuous/parameters_{kind}_nom.spice" and level != "typical":
+                    target = f"continuous/parameters_{kind}_{level}.spice"
+            target = os.path.join(folder, target)
+            if not os.path.exists(target):
+                raise ValueError(f"the kit has no {target}")
+            lines.append(f".include {target}")
+        elif line.startswith(".param"):
+            lines.append(line)
+    lines += [f".temp {temperature:g}", f".param vdd={vdd:g}"]
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    return path
 
 
 def write_schematic_deck(path, process="tt", vdd=1.8):
@@ -84,7 +122,7 @@ class StaticReference:
         self.simulator.command("op")
         vref = self.simulator.value("v(vref)")
         supply = -self.simulator.value("i(vsupply)") * 1e6
-        if not 0.3 < vref < 1.2 or supply < 1.0:
+        if not is_live(vref, supply):
             raise SpiceError(f"operating point at code {code}, {temperature} C is not the live "
                              f"one (vref {vref:g} V, supply {supply:g} uA)")
         return vref

@@ -2,6 +2,8 @@
 # measure.py             Box TC, phase margin, start-up and overshoot
 # ============================================================================
 
+import warnings
+
 import numpy as np
 
 
@@ -101,6 +103,50 @@ def phase_margin_deg(frequencies, loop_gain):
 # Start-up
 # ----------------------------------------------------------------------------
 
+# end of a connect phase: 5.1 us delay + 2 ns edge + 4.796 us high, each 10 us
+SAMPLE_PERIOD = 10e-6
+CONNECT_END = 9.898e-6
+
+
+def connect_end_before(time):
+    """The last end of a connect phase at or before a time (s)."""
+    periods = np.floor((time - CONNECT_END) / SAMPLE_PERIOD + 1e-9)
+    if periods < 0:
+        raise MeasureError(f"no connect phase ends before {time:g} s")
+    return float(periods * SAMPLE_PERIOD + CONNECT_END)
+
+
+def connect_end_after(time):
+    """The first end of a connect phase at or after a time (s)."""
+    periods = max(np.ceil((time - CONNECT_END) / SAMPLE_PERIOD - 1e-9), 0)
+    return float(periods * SAMPLE_PERIOD + CONNECT_END)
+
+
+def read_record(path, stop):
+    """Time, vref and supply current of a wrdata record that reaches stop (s).
+
+    The record holds the columns time, v(vref), time, i(vsupply).
+    """
+    try:
+        with warnings.catch_warnings():
+            warnings.simplefilter("error")
+            data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError, UserWarning) as error:
+        raise MeasureError(f"cannot read {path}: {error}") from None
+    if data.shape[1] != 4 or data.shape[0] < 2:
+        raise MeasureError(f"{path} does not hold time, vref, time, current")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path} holds a missing or non-finite value")
+    if np.any(data[:, 0] != data[:, 2]):
+        raise MeasureError(f"{path}: the two time columns differ")
+    times = data[:, 0]
+    if np.any(np.diff(times) < 0):
+        raise MeasureError(f"{path}: times are not in order")
+    if times[-1] < stop * (1 - 1e-6):
+        raise MeasureError(f"{path} ends at {times[-1]:g} s, before {stop:g} s")
+    return times, data[:, 1], data[:, 3]
+
+
 def value_at(times, values, at):
     times = _finite_array("times", times)
     values = _finite_array("values", values)
@@ -130,6 +176,21 @@ def overshoot_pct(values, final):
     if not np.isfinite(final) or final <= 0:
         raise MeasureError("the final value is not a positive number")
     return float((values.max() - final) / final * 100.0)
+
+
+def peak_after(times, values, start):
+    """Time and value of the peak of a record from start (s) to its end."""
+    times = _finite_array("times", times)
+    values = _finite_array("values", values)
+    if times.size != values.size:
+        raise MeasureError("times and values differ in length")
+    if np.any(np.diff(times) < 0):
+        raise MeasureError("times are not in order")
+    if not times[0] <= start < times[-1]:
+        raise MeasureError(f"time {start:g} s lies outside the record")
+    inside = times >= start
+    peak = int(np.argmax(values[inside]))
+    return float(times[inside][peak]), float(values[inside][peak])
 
 
 def worst(values, higher_is_worse=True):

@@ -87,7 +87,8 @@ def fit_pair(sweeps):
     """Pair law and tail modulation from the pair sweeps.
 
     Each sweep holds temperature, dv (fb - vth), ia, if and cs. Points where
-    the vth device carries between 10 % and 80 % of the tail are used.
+    the vth device carries between 12 % and 76 % of the tail (PAIR_SHARE)
+    are used.
     """
     if not sweeps:
         raise FitError("no pair sweep")

@@ -9,8 +9,9 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-from suivet.measure import (MeasureError, box_tc_ppm, phase_margin_deg,
-                            startup_error_pct, tian_loop_gain, worst)
+from suivet.measure import (MeasureError, box_tc_ppm, connect_end_after, connect_end_before,
+                            peak_after, phase_margin_deg, read_record, startup_error_pct,
+                            tian_loop_gain, worst)
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
@@ -146,6 +147,72 @@ def test_startup_error_refuses_bad_input(case):
         values = ["x"] * times.size
     with pytest.raises(MeasureError):
         startup_error_pct(times, values, check, final)
+
+
+# ----------------------------------------------------------------------------
+# Connect phases and records
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("time, expected", [
+    (200e-6, 199.898e-6),
+    (100e-6, 99.898e-6),
+    (652e-6, 649.898e-6),
+    (1e-3, 999.898e-6),
+    (199.898e-6, 199.898e-6),
+])
+def test_connect_end_before(time, expected):
+    assert connect_end_before(time) == pytest.approx(expected, abs=1e-12)
+
+
+def test_connect_end_after():
+    assert connect_end_after(2e-3) == pytest.approx(2009.898e-6, abs=1e-12)
+    assert connect_end_after(1999.898e-6) == pytest.approx(1999.898e-6, abs=1e-12)
+
+
+def test_no_connect_end_before_the_first():
+    with pytest.raises(MeasureError):
+        connect_end_before(5e-6)
+
+
+def test_peak_after_skips_the_earlier_peak():
+    times = [0.0, 1.0, 2.0, 3.0, 4.0]
+    values = [0.0, 0.9, 0.5, 0.7, 0.6]
+    assert peak_after(times, values, 2.0) == (3.0, 0.7)
+    assert peak_after(times, values, 0.0) == (1.0, 0.9)
+
+
+@pytest.mark.parametrize("start", [-1.0, 4.0, 5.0])
+def test_peak_after_refuses_a_start_outside(start):
+    with pytest.raises(MeasureError):
+        peak_after([0.0, 1.0, 2.0, 3.0, 4.0], [0.0, 0.9, 0.5, 0.7, 0.6], start)
+
+
+def test_read_record_columns():
+    times, vref, current = read_record(os.path.join(CASES, "powerup_known.txt"), 600e-6)
+    assert times[3] == pytest.approx(60e-6)
+    assert vref[3] == pytest.approx(0.88)
+    assert current[3] == pytest.approx(-6.2e-6)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "0 0 0 0\n",
+    "0 0 0 0\n1e-3 0.8 1e-3\n",
+    "0 0 0 0\n1e-3 nan 1e-3 0\n",
+    "0 0 0 0\n1e-3 0.8 2e-3 0\n",
+    "1e-3 0.8 1e-3 0\n0 0 0 0\n",
+    "0 0 0 0\n5e-4 0.8 5e-4 0\n",
+])
+def test_read_record_refuses_a_broken_record(tmp_path, text):
+    path = tmp_path / "record.txt"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        read_record(str(path), 1e-3)
+
+
+def test_read_record_refuses_a_missing_file(tmp_path):
+    with pytest.raises(MeasureError):
+        read_record(str(tmp_path / "none.txt"), 1e-3)
 
 
 # ----------------------------------------------------------------------------

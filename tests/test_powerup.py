@@ -81,6 +81,9 @@ def test_post_known_record():
     assert values["vref_peak_v"] == pytest.approx(0.88, abs=1e-6)
     assert values["vref_overshoot_pct"] == pytest.approx(10.0, abs=1e-3)
     assert values["startup_error_pct"] == pytest.approx(0.5, abs=1e-3)
+    # 99.898 us lies on the line from 0.81 V at 70 us to 0.805 V at 100 us
+    early = 0.81 - 0.005 * 29.898 / 30
+    assert values["startup_error_100us_pct"] == pytest.approx((early - 0.8) / 0.8 * 100, abs=1e-4)
 
 
 @pytest.mark.parametrize("record, stop", [

@@ -48,6 +48,7 @@ def signoff_sim(bench, corner, samples, folder):
 
 PSRR_STEP = """alterparam code = {code}
 reset
+alter vsupply acmag = 1
 op
 print v(vref) i(vsupply) > op_psrr_{code}.txt
 ac dec 20 1 1meg
@@ -75,8 +76,8 @@ def small_signal(reuse):
 
     # signoff's own psrr deck carries the models and the extracted core, so
     # only its control block is swapped
-    if not re.search(r"^vsupply\s.*\sac 1\s*$", bench, re.M):
-        sys.exit("plot_datasheet: the psrr deck has no AC stimulus on vsupply")
+    if not re.search(r"^vsupply\s.*\sac 0\s*$", bench, re.M):
+        sys.exit("plot_datasheet: the psrr deck has no vsupply with an AC magnitude to alter")
     steps = [PSRR_STEP.format(code=code) for code in PSRR_CODES]
     steps += [NOISE_STEP.format(code=code) for code in NOISE_CODES]
     control = ("* KLU breaks .noise, so the sparse solver is forced\n.options sparse\n"

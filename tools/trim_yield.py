@@ -18,7 +18,8 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 from suivet import model_blocks  # noqa: E402
-from suivet.circuit import BOX_TEMPERATURES, LOAD, PINS, READ_COLD, READ_HOT  # noqa: E402
+from suivet.circuit import (BOX_TEMPERATURES, LOAD, PINS, READ_COLD, READ_HOT,  # noqa: E402
+                            write_kit_header)
 from suivet.measure import box_tc_ppm  # noqa: E402
 from suivet.model_fit import MODEL_NAMES, write_parameters  # noqa: E402
 from suivet.spice import Simulator, SpiceError  # noqa: E402
@@ -142,14 +143,6 @@ def trim_part(model, part):
     model.load(part, code)
     trimmed = box_tc_ppm(BOX_TEMPERATURES, [model.vref(t) for t in BOX_TEMPERATURES])
     return {"code": code, "tc": trimmed, "untrimmed": untrimmed, "slope": (hot - cold) * 1e3}
-
-
-def kit_header(corner):
-    """The kit part of a signoff header of the corner's nominal model run."""
-    header = os.path.join(OUTPUT, corner, "spec", "model", corner, "header.spice")
-    if not os.path.exists(header):
-        sys.exit(f"trim_yield: {header} is missing")
-    return header
 
 
 # ----------------------------------------------------------------------------
@@ -287,7 +280,8 @@ def main():
         parts = draw_parts(nominal, block_samples, SAMPLES, generator)
         folder = os.path.join(OUTPUT, f"{corner}_parts")
         os.makedirs(folder, exist_ok=True)
-        model = Model(folder, nominal, kit_header(corner))
+        kit = write_kit_header(os.path.join(folder, "kit_header.spice"), corner)
+        model = Model(folder, nominal, kit)
         try:
             results[corner] = [trim_part(model, part) for part in parts]
         except (SpiceError, ValueError) as failure:

@@ -1,0 +1,21 @@
+* ============================================================================
+* static.spice           Whole reference at its settled supply, connect phase
+* ============================================================================
+* The including deck gives .param code and includes the top cell, the load
+* and the trim pins. vsupply carries ac 0, so a supply rejection run sets
+* its AC magnitude with alter after each reset.
+
+vsupply  vsrc  0  dc {vdd} ac 0
+rsupply  vsrc  vdd  10
+
+xpins  trim0 trim1 trim2 trim3 trim4  suivet_trim_pins code={code}
+
+xdut  vdd 0 trim0 trim1 trim2 trim3 trim4 vref  suivet
+
+* live point of the bias source, a guess for the first iterations only
+.nodeset v(xdut.vbp)={vdd-1.0} v(xdut.vbn)=0.95 v(xdut.bias_loop)=1.07
+
+* load held in the connect phase, 6 pF on vref
+xload  vref pconn pdis 0  suivet_load
+vdis   pdis   0  dc 0
+vconn  pconn  0  dc {vdd}
