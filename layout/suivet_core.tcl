@@ -11,14 +11,20 @@ tech unlock *
 # ----------------------------------------------------------------------------
 
 # A device is {type w l source gate drain}; a map letter stands for one.
-# Input diode B, tail T and mirror reference R interdigitate about the
-# centre unit, with a shorted dummy at each end.
-set bias_map {DTBTRBTTTBRTBTD}
+# Input diode B, tail T and mirror reference interdigitate about the
+# centre unit, with a shorted dummy at each end. Each half of the mirror
+# reference is a pair of units L in series with a pair U over its own mid
+# track, the right half in small letters. Those units are narrower, since
+# in the kit's model two units in series carry more than half of one.
+set bias_map {DLTBUTLBTUTuTBlTuBTlD}
 set bias_legend {
-    B {nfet_01v8 5 10 vss ib_adda ib_adda}
-    T {nfet_01v8 5 10 vss ib_adda cs}
-    R {nfet_01v8 5 10 vss ib_adda mir_g}
-    D {nfet_01v8 5 10 vss vss     vss}
+    B {nfet_01v8 5    10 vss      ib_adda ib_adda}
+    T {nfet_01v8 5    10 vss      ib_adda cs}
+    L {nfet_01v8 4.78 10 vss      ib_adda ref_mid1}
+    U {nfet_01v8 4.78 10 ref_mid1 ib_adda mir_g}
+    l {nfet_01v8 4.78 10 vss      ib_adda ref_mid2}
+    u {nfet_01v8 4.78 10 ref_mid2 ib_adda mir_g}
+    D {nfet_01v8 5    10 vss      vss     vss}
 }
 
 # ----------------------------------------------------------------------------
@@ -190,7 +196,8 @@ set bands {
     {vth_n}                   {vth_p}
 }
 
-set net_order {vdd vss ib_adda ib_vth cs mir_g mir_d vth fb vcore pb mid up1 up2 up3 low1 low2 low3 head fixed
+set net_order {vdd vss ib_adda ib_vth cs mir_g ref_mid1 ref_mid2 mir_d vth fb vcore
+               pb mid up1 up2 up3 low1 low2 low3 head fixed
                bit0 bit1 bit2 bit3 bit4 select0 select1 select2 select3 select4
                trim0 trim1 trim2 trim3 trim4}
 set ports {vdd vss ib_vth ib_adda trim0 trim1 trim2 trim3 trim4 fb vcore}
