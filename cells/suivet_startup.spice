@@ -47,8 +47,7 @@ XTP   tmr     vbp     vdd     vdd  sky130_fd_pr__pfet_01v8     W=0.5   L=10   nf
 XTR   tmr     okb     vss     vss  sky130_fd_pr__nfet_01v8     W=0.5   L=0.5  nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58              $ clears the timer while ok is low
 XTC   tmr     vss     sky130_fd_pr__cap_mim_m3_1  W=31    L=31                                                       $ about 2 pF, run 35 to 51 us after ok over the corners
 XTD   tdn     tmr     vss     vss  sky130_fd_pr__nfet_01v8     W=1     L=2    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58                $ trips near VT, so the time does not follow vdd
-XTU   tdn     vbp     tup     vdd  sky130_fd_pr__pfet_01v8     W=0.5   L=10   nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58              $ about I_B/40
-XTG   tup     run     vdd     vdd  sky130_fd_pr__pfet_01v8     W=0.42  L=0.5  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42            $ no load current once run is high
+XTU   tdn     vbp     vdd     vdd  sky130_fd_pr__pfet_01v8     W=0.5   L=10   nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58              $ about I_B/40
 XTS   tdn     ok      vdd     vdd  sky130_fd_pr__pfet_01v8     W=0.42  L=0.5  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42            $ sets tdn while ok is low
 XIDP  run     tdn     vdd     vdd  sky130_fd_pr__pfet_01v8     W=0.42  L=1    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42            $ minimum width, no current once settled
 XIDN  run     tdn     vss     vss  sky130_fd_pr__nfet_01v8     W=0.42  L=1    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42            $ as XIDP
