@@ -23,7 +23,7 @@ xpins  trim0 trim1 trim2 trim3 trim4  suivet_trim_pins code={code}
 xbias    vdd 0 vbp vbn bias_drive bias_sense ib_vth ib_adda ib_buf       suivet_bias
 xstartup vdd 0 vbn vbp vcore ib_vth                                      suivet_startup
 xcore    vdd 0 ib_vth ib_adda trim0 trim1 trim2 trim3 trim4 core_fb vcore  suivet_core
-xbuffer  vdd 0 ib_buf vcore buffer_inn vref                              suivet_buffer
+xbuffer  vdd 0 ib_buf vdd vcore buffer_inn vref                          suivet_buffer
 
 * live point of the bias source, a guess for the first iterations only
 .nodeset v(vbp)={vdd-1.0} v(vbn)=0.95 v(bias_sense)=1.07 v(bias_drive)=1.07

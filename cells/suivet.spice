@@ -14,6 +14,6 @@ xstartup vdd vss vbn vbp vcore ib_vth                    suivet_startup
 xcore    vdd vss ib_vth ib_adda trim0 trim1 trim2 trim3 trim4 vcore vcore  suivet_core
 
 * follower
-xbuffer  vdd vss ib_buf vcore vref vref                  suivet_buffer
+xbuffer  vdd vss ib_buf vdd vcore vref vref              suivet_buffer
 
 .ends suivet

@@ -15,7 +15,7 @@ xbias     vdd 0 vbp vbn bias_loop bias_loop ib_vth ib_amp ib_buf  suivet_bias
 xstartup  vdd 0 vbn vbp vcore ib_vth                               suivet_startup
 vamp      ib_amp ib_adda  dc 0
 xcore     vdd 0 ib_vth ib_adda trim0 trim1 trim2 trim3 trim4 vcore vcore  suivet_core
-xbuffer   vdd 0 ib_buf vcore vout vout                             suivet_buffer
+xbuffer   vdd 0 ib_buf vdd vcore vout vout                         suivet_buffer
 
 iprobe  0  vout  dc 0  ac 1
 
