@@ -28,10 +28,10 @@ XKP3  kp2     kickn   vdd     vdd  sky130_fd_pr__pfet_01v8     W=0.5   L=20   nf
 * ----------------------------------------------------------------------------
 * Bias monitor
 * ----------------------------------------------------------------------------
-XOP   ok      vbp     vdd     vdd  sky130_fd_pr__pfet_01v8     W=4     L=10   nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58                $ about twice the current of XON at the live point
-XON   ok      vbn     onw     vss  sky130_fd_pr__nfet_01v8     W=0.5   L=20   nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58              $ XMN3 leg at 1/12, only 10 um2 more on vbn
-XOW   onw     onw     vss     vss  sky130_fd_pr__nfet_01v8_lvt W=3     L=2    nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58                $ replica of XMW1 at 1/12
-XOS   ok      sense   vss     vss  sky130_fd_pr__nfet_01v8     W=0.5   L=1    nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58              $ ok low while the kick runs, and at zero current
+XOP   ok      vbp     vdd     vdd  sky130_fd_pr__pfet_01v8     W=8     L=10   nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58               $ about twice the current of XON at the live point
+XON   ok      vbn     onw     vss  sky130_fd_pr__nfet_01v8     W=1     L=20   nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58                $ XMN3 leg at 1/6, only 20 um2 more on vbn
+XOW   onw     onw     vss     vss  sky130_fd_pr__nfet_01v8_lvt W=6     L=2    nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58              $ replica of XMW1 at 1/6
+XOS   ok      fast    vss     vss  sky130_fd_pr__nfet_01v8     W=0.5   L=1    nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58              $ ok low while the zero-current state lasts
 XIOP  okb     ok      vdd     vdd  sky130_fd_pr__pfet_01v8     W=0.42  L=1    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42            $ minimum width, no current once settled
 XION  okb     ok      vss     vss  sky130_fd_pr__nfet_01v8     W=0.42  L=1    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42            $ as XIOP
 
