@@ -29,7 +29,8 @@ xbuffer  vdd 0 ib_buf run vcore buffer_inn vref                          suivet_
 * first iterations only
 .nodeset v(vbp)={vdd-1.0} v(vbn)=0.95 v(bias_sense)=1.07 v(bias_drive)=1.07
 + v(xstartup.ok)={vdd} v(xstartup.okb)=0 v(xstartup.kickn)={vdd}
-+ v(xstartup.fast)=0 v(xstartup.tmr)={vdd} v(xstartup.tdn)=0 v(run)={vdd}
++ v(xstartup.fast)=0 v(xstartup.vlow)=0 v(xstartup.tmr)={vdd}
++ v(xstartup.tdn)=0 v(run)={vdd}
 
 * probes
 vpbias    bias_sense  bias_drive  dc 0 ac 0

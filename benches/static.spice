@@ -16,7 +16,8 @@ xdut  vdd 0 trim0 trim1 trim2 trim3 trim4 vref  suivet
 * first iterations only
 .nodeset v(xdut.vbp)={vdd-1.0} v(xdut.vbn)=0.95 v(xdut.bias_loop)=1.07
 + v(xdut.xstartup.ok)={vdd} v(xdut.xstartup.okb)=0 v(xdut.xstartup.kickn)={vdd}
-+ v(xdut.xstartup.fast)=0 v(xdut.xstartup.tmr)={vdd} v(xdut.xstartup.tdn)=0 v(xdut.run)={vdd}
++ v(xdut.xstartup.fast)=0 v(xdut.xstartup.vlow)=0 v(xdut.xstartup.tmr)={vdd}
++ v(xdut.xstartup.tdn)=0 v(xdut.run)={vdd}
 
 * load held in the connect phase, 6 pF on vref
 xload  vref pconn pdis 0  suivet_load

@@ -28,10 +28,12 @@ XKP3  kp2     kickn   vdd     vdd  sky130_fd_pr__pfet_01v8     W=0.5   L=20   nf
 * ----------------------------------------------------------------------------
 * Bias monitor
 * ----------------------------------------------------------------------------
-XOP   ok      vbp     vdd     vdd  sky130_fd_pr__pfet_01v8     W=8     L=10   nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58               $ about twice the current of XON at the live point
-XON   ok      vbn     onw     vss  sky130_fd_pr__nfet_01v8     W=1     L=20   nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58                $ XMN3 leg at 1/6, only 20 um2 more on vbn
-XOW   onw     onw     vss     vss  sky130_fd_pr__nfet_01v8_lvt W=6     L=2    nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58              $ replica of XMW1 at 1/6
-XOS   ok      fast    vss     vss  sky130_fd_pr__nfet_01v8     W=0.5   L=1    nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58              $ ok low while the zero-current state lasts
+XLP   vlow    vbp     vdd     vdd  sky130_fd_pr__pfet_01v8     W=0.5   L=20   nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58              $ about I_B/100, lifts vlow once vbp has collapsed
+XLN   vlow    vbp     vss     vss  sky130_fd_pr__nfet_01v8_lvt W=10    L=0.5  nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58                $ holds vlow down while vbp is above about 0.2 V
+XRP1  ok      fast    rp1     vdd  sky130_fd_pr__pfet_01v8     W=0.42  L=1    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42            $ NOR of fast and vlow, minimum width
+XRP2  rp1     vlow    vdd     vdd  sky130_fd_pr__pfet_01v8     W=0.42  L=1    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42            $ as XRP1
+XRN1  ok      fast    vss     vss  sky130_fd_pr__nfet_01v8     W=0.42  L=1    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42            $ as XRP1
+XRN2  ok      vlow    vss     vss  sky130_fd_pr__nfet_01v8     W=0.42  L=1    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42            $ as XRP1
 XIOP  okb     ok      vdd     vdd  sky130_fd_pr__pfet_01v8     W=0.42  L=1    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42            $ minimum width, no current once settled
 XION  okb     ok      vss     vss  sky130_fd_pr__nfet_01v8     W=0.42  L=1    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42            $ as XIOP
 
@@ -60,6 +62,7 @@ Cw_fast    fast    vss  2f
 Cw_kickn   kickn   vss  2f
 Cw_ok      ok      vss  2f
 Cw_okb     okb     vss  2f
+Cw_vlow    vlow    vss  2f
 Cw_tmr     tmr     vss  2f
 Cw_tdn     tdn     vss  2f
 Cw_run     run     vss  5f

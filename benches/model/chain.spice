@@ -23,7 +23,8 @@ iprobe  0  vout  dc 0  ac 1
 * first iterations only
 .nodeset v(vbp)={vdd-1.0} v(vbn)=0.95 v(bias_loop)=1.07
 + v(xstartup.ok)={vdd} v(xstartup.okb)=0 v(xstartup.kickn)={vdd}
-+ v(xstartup.fast)=0 v(xstartup.tmr)={vdd} v(xstartup.tdn)=0 v(run)={vdd}
++ v(xstartup.fast)=0 v(xstartup.vlow)=0 v(xstartup.tmr)={vdd}
++ v(xstartup.tdn)=0 v(run)={vdd}
 
 * KLU breaks .noise, so the sparse solver is forced
 .options sparse reltol=1e-5
