@@ -21,6 +21,8 @@ iprobe  0  vout  dc 0  ac 1
 
 * live point of the bias source and the released start-up, a guess for the
 * first iterations only
+* the start-up's logic nodes can take more Newton iterations than the default 100
+.options itl1=400
 .nodeset v(vbp)={vdd-1.0} v(vbn)=0.95 v(bias_loop)=1.07
 + v(xstartup.ok)={vdd} v(xstartup.okb)=0 v(xstartup.kickn)={vdd}
 + v(xstartup.fast)=0 v(xstartup.vlow)=0 v(xstartup.tmr)={vdd}
