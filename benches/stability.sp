@@ -21,7 +21,7 @@ xpins  trim0 trim1 trim2 trim3 trim4  suivet_trim_pins code={code}
 
 * top-level wiring with the three loops opened
 xbias    vdd 0 vbp vbn bias_drive bias_sense ib_vth ib_adda ib_buf       suivet_bias
-xstartup vdd 0 vbn vbp bias_sense vcore ib_vth run                      suivet_startup
+xstartup vdd 0 vbn vbp bias_sense vcore run                             suivet_startup
 xcore    vdd 0 ib_vth ib_adda trim0 trim1 trim2 trim3 trim4 core_fb vcore  suivet_core
 xbuffer  vdd 0 ib_buf run vcore buffer_inn vref                          suivet_buffer
 

@@ -8,7 +8,7 @@
 
 * bias and start-up
 xbias    vdd vss vbp vbn bias_loop bias_loop ib_vth ib_adda ib_buf  suivet_bias
-xstartup vdd vss vbn vbp bias_loop vcore ib_vth run           suivet_startup
+xstartup vdd vss vbn vbp bias_loop vcore run                  suivet_startup
 
 * core: extractor, amplifier, trim mirror
 xcore    vdd vss ib_vth ib_adda trim0 trim1 trim2 trim3 trim4 vcore vcore  suivet_core

@@ -101,9 +101,9 @@ XCV     loop_sense vdd                    sky130_fd_pr__cap_mim_m3_1  W=25    L=
 * ----------------------------------------------------------------------------
 * Estimated wire loads
 * ----------------------------------------------------------------------------
-Cw_vbp   vbp        vss  10f  $ estimated wire load
-Cw_vbn   vbn        vss  5f   $ estimated wire load
-Cw_drive loop_drive vss  5f   $ estimated wire load
-Cw_sense loop_sense vss  5f   $ estimated wire load
+Cw_vbp   vbp        vss  10f
+Cw_vbn   vbn        vss  5f
+Cw_drive loop_drive vss  5f
+Cw_sense loop_sense vss  5f
 
 .ends

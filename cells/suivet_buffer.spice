@@ -61,10 +61,10 @@ XMZ    zero   zg     out    vss    sky130_fd_pr__nfet_01v8_lvt W=40       L=1   
 XMK1   zero   run    rk     vss    sky130_fd_pr__nfet_01v8_lvt W=0.5      L=20       nf=1       ad=0.145   as=0.145   pd=1.58    ps=1.58    $ long and narrow, a shunt of 0.3 to 12 % across XMZ
 XMK2   rk     run    out    vss    sky130_fd_pr__nfet_01v8_lvt W=0.5      L=20       nf=1       ad=0.145   as=0.145   pd=1.58    ps=1.58    $ as XMK1
 
-* Wire loads
-Cw_ib   ib    vss  5f   $ estimated wire load
-Cw_inp  inp   vss  5f   $ estimated wire load
-Cw_run  run   vss  5f   $ estimated wire load
-Cw_out  out   vss  10f  $ estimated wire load
+* Estimated wire loads
+Cw_ib   ib    vss  5f
+Cw_inp  inp   vss  5f
+Cw_run  run   vss  5f
+Cw_out  out   vss  10f
 
 .ends suivet_buffer

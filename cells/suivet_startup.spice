@@ -2,7 +2,7 @@
 * suivet_startup.spice   Start-up and level-sensed power-up sequence
 * ============================================================================
 
-.subckt suivet_startup vdd vss vbn vbp loop vcore ib_vth run
+.subckt suivet_startup vdd vss vbn vbp loop vcore run
 
 * ----------------------------------------------------------------------------
 * Current sense

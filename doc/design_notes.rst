@@ -726,6 +726,10 @@ gives this crossing for the circuit as it now stands.
 6. Start-up and power-up order
 ==============================
 
+This section records the first start-up and its ordered release. It was
+replaced by the level-sensed sequence of section 9, and its figures belong
+to that earlier circuit.
+
 The start-up cell, suivet_startup, has four parts. A current comparator
 holds a proportional kick on vbp until the bias current passes about half
 its nominal value. A fast kick moves vbp during the supply ramp. A hold on
@@ -1286,3 +1290,228 @@ mismatch, and the pair's own offset is fitted from the chain at codes 0 and
 0.18 to 0.56 mV, and the three corners 0.10 to 0.31 mV (commit 2bee35f).
 The remaining error of a sample comes mostly from its bit weights, which
 the model keeps binary.
+
+9. Start and supply transients
+==============================
+
+The start-up was rebuilt so that every hold ends on a level and every hold is
+asserted again by a level. The timed bleed of section 6 ended when a node
+lifted by the supply ramp was discharged by a few nA, so its end moved with
+the supply (117 us at ss and 1.62 V, 211 us at ss and 1.98 V), and its hold
+nodes were set only by coupling from the supply edges, so a supply dip to
+0.9 V lifted VREF by up to 87 %.
+
+9.1 Operation
+-------------
+
+The cell, suivet_startup, has four parts. It lost the port ib_vth with the
+bleed, and gained loop and run. Its ports are listed below in netlist order.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Port
+     - Function
+   * - vdd, vss
+     - supply
+   * - vbn, vbp
+     - gate lines of the bias source; vbp is pulled down by the fast kick
+   * - loop
+     - clamp gate of the bias source (bias_loop), charged by the held kick
+   * - vcore
+     - amplifier output, tied to vss while ok is low
+   * - run
+     - follower's run input, low until the release timer has run out
+
+The current sense (XSP, XSN, XSW, XSD) is that of section 6: sense is high
+until I_B passes 0.31 to 0.61 of its nominal value. The fast kick (XSF) still
+pulls vbp down during the supply ramp. The held kick now charges the clamp
+gate of the bias source through a stack of three pfet_01v8 W 0.5 L 20
+instead of pulling vbp, so that the loop's integrator is near its live value
+when the kick stops.
+
+The bias monitor makes ok with static logic from two detectors whose inputs
+are firmly driven at the live point. fast is high only while vbp sits a
+threshold above vbn, that is in the zero-current state. vlow is high once vbp
+has collapsed below about 0.2 V, which happens in a supply dip, because the
+clamp pulls vbp to vss when the PMOS mirror runs out of headroom (vbp falls
+to 0.07 to 0.12 V at the fast corner and below 0.04 V at tt and slow with the
+supply at 0.9 V). ok is the NOR of the two. While ok is low, vcore is tied to
+vss and the release timer is cleared.
+
+The release timer charges about 2 pF from a copy of about I_B/40 and trips
+an nfet_01v8 near its threshold, so its time follows the bias and the
+threshold, not the supply. run goes high 35 to 51 us after ok at the three
+corners and the crossings. While run is low the follower's output device is
+held off, so VREF cannot follow the supply or the amplifier's own start. The
+amplifier is released when ok rises, keeps vcore low while vth is low, and
+has settled by the time run rises.
+
+9.2 Bias monitor on the PMOS copy and the held kick on vbp
+----------------------------------------------------------
+
+The first version kept the held kick on vbp and made ok from a copy of I_B
+on vbp against a replica of the XMN3 leg on vbn, with ok forced low while
+sense was high. At slow, I_B fell to 0.14 to 0.23 of its nominal value after
+the fast kick (bias cell alone with the start-up, transient), sense rose
+again and ok fell at 45 us, so the sequence restarted and VREF reached 1 %
+only at 120 us. A replica stack of four W 1.5 L 20 on vbn also added 1 pF to
+vbn and left the source in a low state for 180 us at tt. The replica was cut
+to one device and the held kick was moved to the clamp gate (section 9.1).
+
+9.3 Fast kick limited in strength
+---------------------------------
+
+A weaker fast kick (W 0.5, L 4 to 20 instead of W 1 L 1) did not limit the
+peak of I_B much (6 to 12 times nominal at slow), since the kick runs until
+vbn rises, and vbn lags I_B on its own capacitance. A kick through a diode
+in parallel with XMP3 held the source in a state near 0.25 of I_B, where
+the diode stayed connected. With the held kick on the clamp gate the peak is
+still 2.4 to 14 times nominal for a few microseconds, but the source no
+longer falls back below 0.5 of nominal, and I_B is within 2 % by 55 to 76 us
+(bias cell and start-up alone, tt, slow, fast and both supply crossings).
+
+9.4 Extractor primed and vth overshoot
+--------------------------------------
+
+An extra current of about 2 I_B into ib_vth for a short time after ok made
+the extractor start faster, but vth then overshot to 1.15 V at tt and 1.48 V
+at fast, and the amplifier's output overshot to 1.19 V at slow, code 0. The
+follower's hold made the overshoot harmless, and with the held kick on the
+clamp gate the extractor starts early enough without it: the 1 % time and the
+peak were the same with and without the extra current at tt, slow and fast,
+codes 0 and 31. It was removed, together with the bleed.
+
+9.5 Release time
+----------------
+
+With a 1.3 pF timer (21 um square) run rose 20 us after ok, and at slow,
+code 0, VREF followed the amplifier's output while it was still recovering
+from its overshoot: 20.7 % peak. The timer capacitor is now 31 um square.
+At slow, code 0, the amplifier's output settles about 3 us before run rises,
+the smallest margin of the matrix below.
+
+9.6 Static operating point
+--------------------------
+
+The sequence's logic nodes made the operating point of the static benches
+fail at some codes: ngspice fell back to its transient operating point,
+which stops after 10 us with run still low (VREF 0 V, 1 to 20 uA). Three
+changes made every code converge at tt, slow and fast (a copy of the noise
+bench's operating-point loop over 32 codes, outside CI): ok is made from the
+firmly driven fast and vlow rather than from sense or from a current
+comparator of about 12 nA, the timer's detector load is no longer switched
+off by run, and the static benches allow 400 Newton iterations. A gate on
+sense or a weak comparator on ok left 10 to 27 of the 32 codes live at fast.
+The .nodeset of every static bench also gives the released start-up.
+
+vlow's threshold is a compromise: its nfet_01v8_lvt must be off in the dip at
+the fast corner (vbp at 0.12 V) and on at the slow corner at 1.45 V (vbp at
+0.36 V, stability bench). W 10 missed the second and W 40 the first; W 28
+meets both.
+
+9.7 Results
+-----------
+
+The table below gives, for each corner and code, the peak of VREF above its
+final value and the time from which VREF stays within 1 % at the end of
+every connect phase. It comes from copies of the powerup bench with the code
+set by ``--at code=N``, run with `signoff sim` outside CI on the circuit of
+commit 8f39bbd (core extracted).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Peak, within 1 % from
+     - Code 0
+     - Code 16
+     - Code 31
+   * - tt
+     - 5.1 %, 70 us
+     - 5.3 %, 70 us
+     - 6.1 %, 70 us
+   * - slow
+     - 6.4 %, 80 us
+     - 5.8 %, 70 us
+     - 5.1 %, 80 us
+   * - fast
+     - 3.9 %, 60 us
+     - 3.9 %, 60 us
+     - 4.7 %, 60 us
+   * - ss, 1.98 V, −20 °C
+     - 5.1 %, 70 us
+     - 5.1 %, 70 us
+     - 5.6 %, 70 us
+   * - ff, 1.62 V, 85 °C
+     - 8.2 %, 60 us
+     -
+     -
+
+The supply dip of the brownout bench gave 1.6 to 2.7 % above the final
+value at tt, slow and fast, with VREF within 1 % 58 to 68 us after the
+supply returns, and the 1 ms ramp 3.2 to 5.0 % (same copies, code 16).
+The figures of the committed benches are those of the sign-off run given in
+the README. The start-up draws 62 nA at tt once settled (64 nA at fast, 70 nA
+at slow; a copy of the powerup deck with a 0 V source in the start-up's
+supply, outside CI), against its 50 nA budget, most of it in the copy of
+the current sense. The whole reference draws 6.16 uA at tt.
+
+9.8 Wire loads
+--------------
+
+The estimated wire loads of the schematic cells (bias source, start-up,
+follower) are 5 fF for a net local to a cell and 10 fF for one that runs
+across the block, about 0.1 fF per micrometre of minimum-width metal 2 with
+its fringe. The drawn core's extraction gives 30 to 100 fF on its nets of
+200 to 400 um, which fits that scale.
+
+10. Follower compensation and hold
+==================================
+
+The follower's Miller zero was set by XMZ with its gate on vdd, whose
+resistance rose from 175 kohm at 1.62 V to 4.4 Mohm at 1.40 V, so the margin
+at slow, code 0 fell to 5.9° at 1.50 V. XMZ (nfet_01v8_lvt W 40 L 1) now
+shares its gate-source voltage with XMRD (W 4 L 1), a diode whose source is
+on the output and which is fed 44 to 63 nA from a four-stack of the bias
+unit through a PMOS mirror, so XMZ stays at 3.3 to 4.4/gm2 (62 to 75 kohm)
+at every corner and at 1.45 V. run holds the output device off through XMH,
+and two long devices gated by run keep the Miller capacitor's lower plate on
+the output while the bias is absent. The figures are in the sign-off run and
+in the block testbench (benches/blocks/buffer.sp, six cases).
+
+The failures met on the way are listed below.
+
+- The replica fed from the output device's gate oscillated in a limit cycle
+  (VREF 0.36 to 1.13 V at tt) although its AC margin was 83°: when XMPO
+  turned off, the replica current and XMZ went off with it. The replica is
+  fed from the bias.
+- XMRD W 2 L 2 left its mirror with 0.197 V at slow with the input at
+  0.84 V. W 4 L 1 gives 0.233 V.
+- A wider output device (W 96 to 256, L 0.5) raised gm/Id by 8 to 10 % at
+  fast but added 0.7 to 0.95 mV of offset. W 64 L 1 was kept.
+- The sink stays at 15 units, not 10: pfet_01v8 reaches gm/Id of 15.5 to
+  20 /V in weak inversion, and 14 units give 48 uS at tt and slow against
+  the 50 uS of the budget.
+- With run high while the bias was absent, the charge on the Miller
+  capacitor pulled the output device fully on when the bias arrived (fast
+  peak 1.115 V, +55.6 %). The shunts gated by run, and the start-up's run,
+  remove it.
+
+11. Mirror reference of the amplifier
+=====================================
+
+XMR1 and XMR2 gave 16.8 of 40.0 uVrms at tt, code 31. Each is now a pair of
+units in series with another pair, about four times the area at the same
+W/L. In the kit's model such a stack of W 5 units carries 5 to 6 % more than
+one W 5 unit, which moved VREF by −5.6 mV and the code-16 TC by +38 ppm/°C,
+so the units are W 4.78: the leg then carries what the two single units did,
+within 0.6 % at tt, slow and fast. A single W 10 L 20 device a half gave
+VREF −10.6 mV and a trimmed TC of 46.9 ppm/°C at tt. The share of the leg at
+code 31 fell to 8.3 uVrms at tt (9.1 at fast), and the worst noise to 37.6
+uVrms at tt (`signoff sim signoff/suivet.toml noise`, commit 50403f1). PSRR
+at 100 Hz fell by 0.8 to 1.0 dB, since the stiffer leg removes part of the
+cancellation between the extractor's and the amplifier's supply paths. The
+bias row of the core now holds 21 units and the core measures 295 um ×
+224 um.

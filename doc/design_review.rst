@@ -260,16 +260,17 @@ inversion with an ideal µT² bias.
      - A clamp cannot bound the overshoot, because the final VREF moves by
        more than 10 % with the code.
      - serious
-     - The start is ordered. The amplifier's output is tied to vss until the
-       bias current is up, then the amplifier itself holds it low until the
-       extractor starts, and a bleed on the extractor's input current, which
-       fades over about 100 us, holds vth and VREF a little low, so VREF
-       settles into its final value from below. No clamp or rate limit on
-       VREF is needed.
-     - powerup bench at codes 0, 16 and 31 (design notes, section 6);
-       rows powerup_overshoot and powerup_overshoot_mismatch, whose peak is
-       at most 6.0 % over 60 mismatch samples in ``signoff run
-       signoff/suivet.toml`` of commit 3badb8d (extracted core)
+     - The start is ordered. The amplifier's output is tied to vss and the
+       follower's output device is held off until the bias current is up;
+       a release timer that follows the bias, not the supply, then lets the
+       follower go once the amplifier has settled (design notes, section
+       9). No clamp or rate limit on VREF is needed. The earlier claim that
+       the powerup bench showed this at codes 0, 16 and 31 did not hold:
+       that bench ran code 16 only, and the fast corner at code 31 peaked at
+       +11.1 %.
+     - powerup_codes bench (row powerup_overshoot_codes, worst of codes 0,
+       16 and 31 at every corner); rows powerup_overshoot and
+       powerup_overshoot_mismatch at code 16
    * - 23
      - The core was estimated at 100 um × 120 um; with the devices as sized it
        is larger.
@@ -331,7 +332,123 @@ Two findings on the benches of the first circuit are kept here.
        the follower 9.5 to 10.5 uVrms, in ``signoff run
        signoff/suivet.toml`` of commit 3badb8d (extracted core)
 
-5. Cases that held
+5. Review of the signed-off circuit
+===================================
+
+The circuit signed off with the timed bleed was simulated at the crossings,
+with mismatch at ss, 1.98 V, −20 °C, through a supply dip, on a 1 ms ramp and
+below the supply range. Each finding below was shown by a run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 9 27 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Shown by
+   * - 27
+     - At ss, 1.98 V, −20 °C, 8 of 20 mismatch samples missed 1 % at 200 us
+       (worst 2.34 %), because the bleed ended when a node lifted by the
+       supply ramp was discharged by 6.6 to 12.6 nA. After the fast kick
+       I_B overshot to 5.5 times nominal and fell to 21 % of it.
+     - serious
+     - The bleed is removed. The follower is held until a timer charged
+       from a copy of I_B trips near an nfet threshold; the held kick
+       charges the clamp gate, so I_B no longer falls back below half its
+       value (design notes, sections 9.2 to 9.5).
+     - row startup_slow_high_supply with 20 samples; row startup_100us at
+       every corner
+   * - 28
+     - A dip from 1.8 V to 0.9 V for 50 us lifted VREF by 64 % (tt) to 87 %
+       (ff, 1.98 V), because the holds were set only by coupling from the
+       supply edges.
+     - serious
+     - Level-sensitive re-arm: a collapsed vbp or the zero-current state
+       sets ok low, which ties vcore to vss, clears the timer and holds the
+       follower, so the start runs as from power-up when the supply
+       returns.
+     - brownout bench, rows brownout_overshoot and brownout_recovery
+   * - 29
+     - The follower's margin fell to 5.9° at 1.50 V and −11° at 1.40 V
+       (slow, code 0), because the zero resistor's gate was on vdd; on a
+       1 ms ramp VREF rang ±0.1 V at about 1 MHz.
+     - serious
+     - Zero resistor replica-biased from the bias, so it stays at 3.3 to
+       4.4/gm2 (design notes, section 10); the follower is released only
+       after the timer.
+     - row phase_margin_low_supply at 1.45 V; slowramp bench, row
+       slowramp_overshoot
+   * - 30
+     - At ff, 1.98 V, 85 °C, code 31, VREF peaked 11.1 % above its final
+       value during the ramp, because the unbiased follower followed the
+       supply.
+     - serious
+     - The follower's output device is held off by run until its bias is
+       up and the timer has run out.
+     - powerup_codes bench, row powerup_overshoot_codes
+   * - 31
+     - Comments and notes of the start-up disagreed with the circuit
+       (release and bleed times, the lowstart deck's initial voltage).
+     - moderate
+     - The cell was rebuilt; its description is in the design notes,
+       section 9, with one line left in the cell; the lowstart deck's
+       comment gives its 0.58 V.
+     - reading the cell and the notes against the runs of section 9.7
+   * - 32
+     - XMR1 and XMR2 gave 16.8 of 40.0 uVrms at tt, code 31.
+     - moderate
+     - Four times their area in series-parallel units (design notes,
+       section 11).
+     - noise bench
+   * - 33
+     - The follower's sink took 3.3 of 6.28 uA; 10 units were proposed.
+     - moderate
+     - Cut to 15 units only: 14 give 48 uS of gm2 against the 50 uS of the
+       budget, and 10 would give about 33 uS.
+     - supply_current and phase_margin rows; block testbench of the
+       follower
+   * - 34
+     - PSRR at 100 Hz is 33 to 35 dB and line regulation +17.1 mV/V,
+       against 53 dB and +2.4 mV/V for the peer reference on this kit; the
+       extractor's output moves 36.5 mV/V and the amplifier has a supply
+       path of its own.
+     - serious, beyond the rows
+     - Not built yet: cascodes on the extractor's input mirror and feeds
+       and the amplifier's own path cut at its cause (architecture, section
+       7.1). Listed in signoff/pending.
+     - not yet
+   * - 35
+     - An extractor with a single-ended VTH output puts its floating
+       stage's gate at 1.672 V (nfet_01v8, ss, −20 °C) against 1.62 V, and
+       leaves 0.22 V for a feed with nfet_01v8_lvt.
+     - serious
+     - The self-cascode in strong inversion with the pair reversed is kept.
+     - plan, section 7.1
+   * - 36
+     - Such an extractor's output falls at −0.78 mV/K, while a forward pair
+       in weak inversion at a density ratio of 100 rises at only
+       +0.477 mV/K, about 390 ppm/°C short, beyond the trim.
+     - serious
+     - as 35
+     - plan, section 7.1
+   * - 37
+     - Chopping at half the clock with a follower that settles within 5 us
+       leaves the whole offset in each reading, alternating in sign.
+     - serious
+     - The chopped mode's figures are to be the mean of each pair of
+       readings, with the alternation printed beside them. Not built yet.
+     - not yet
+   * - 38
+     - The 0 K intercept of the extractor is 0.776 V (nfet_01v8) and
+       0.648 V (nfet_01v8_lvt), so a true extractor would put VREF 24 mV
+       inside the upper limit of its row or below the lower one.
+     - moderate
+     - as 35
+     - plan, section 7.1
+
+6. Cases that held
 ==================
 
 The ADDA common source at 0.19 V (slow) and 0.27 V (fast), the follower input

@@ -14,7 +14,7 @@ Vsup   supply 0    dc 1.8  pwl(0 0 10u 1.8)
 Rsup   supply vdd  10
 
 Xbias  vdd 0 vbp vbn drive sense ib_vth ib_adda ib_buf suivet_bias
-Xstart vdd 0 vbn vbp sense vcore ib_vth run suivet_startup
+Xstart vdd 0 vbn vbp sense vcore run suivet_startup
 
 * Core output stand-in for the start-up's release path
 Vcore  vcore  0    dc 0.75

@@ -12,7 +12,7 @@ vsupply  vdd  0  dc {vdd}
 xpins  trim0 trim1 trim2 trim3 trim4  suivet_trim_pins code={code}
 
 xbias     vdd 0 vbp vbn bias_loop bias_loop ib_vth ib_amp ib_buf  suivet_bias
-xstartup  vdd 0 vbn vbp bias_loop vcore ib_vth run                 suivet_startup
+xstartup  vdd 0 vbn vbp bias_loop vcore run                        suivet_startup
 vamp      ib_amp ib_adda  dc 0
 xcore     vdd 0 ib_vth ib_adda trim0 trim1 trim2 trim3 trim4 vcore vcore  suivet_core
 xbuffer   vdd 0 ib_buf run vcore vout vout                         suivet_buffer

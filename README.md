@@ -16,12 +16,12 @@ The blocks are shown below. Every feedback loop closes at the top level through 
           │              │                suivet_core (drawn)          │
      suivet_startup   suivet_bias ── ib_vth ──► suivet_vth ── vth ──┐   │
           │ (vbn, vbp,   │  µT² bias                                ▼   │
-          │  vcore,      ├── ib_adda ──────────────► suivet_adda ◄── suivet_trim ◄── trim[4:0]
-          │  ib_vth)     │                              vcore │ fb
-          └──────────────┴── ib_buf ──► suivet_buffer ◄───────┘
+          │  loop,       ├── ib_adda ──────────────► suivet_adda ◄── suivet_trim ◄── trim[4:0]
+          │  vcore, run) │                              vcore │ fb
+          └──────run─────┴── ib_buf ──► suivet_buffer ◄───────┘
                                           inp    out ──► vref ──► 5 pF MIM + switched 1 pF
 
-The start-up kicks the bias source until its current passes about half of its nominal value and holds the amplifier's output at vss until the bias is up. It then bleeds part of the extractor's current for about 100 us, which holds VREF some tens of millivolts low while the amplifier's loop takes hold, so the peak of VREF stays within 10 % of its final value and VREF settles into that value from below as the bleed fades.
+The start-up kicks the bias source until its current passes about half of its nominal value, charging the clamp gate of the bias loop so that the current cannot fall back. Static logic then watches two levels: the zero-current state and a collapsed vbp, which a supply dip leaves behind. While either is present, the amplifier's output is tied to vss, the follower's output device is held off through its run input and a release timer is cleared. The timer charges about 2 pF from a copy of the bias current and trips near a threshold, so the follower is released 35 to 51 us after the bias is up, whatever the supply, and VREF rises once into its final value. A dip of the supply runs the whole sequence again when the supply returns.
 
 ## 2. Results
 
@@ -86,12 +86,12 @@ The cells and their ports follow.
 | Cell | Ports |
 |---|---|
 | suivet_bias | vdd vss vbp vbn loop_drive loop_sense ib_vth ib_adda ib_buf |
-| suivet_startup | vdd vss vbn vbp vcore ib_vth |
+| suivet_startup | vdd vss vbn vbp loop vcore run |
 | suivet_vth | vdd vss ib vth |
 | suivet_adda | vdd vss ib vth fb out mir_g mir_d |
 | suivet_trim | vdd vss g d trim0 trim1 trim2 trim3 trim4 |
 | suivet_core | vdd vss ib_vth ib_adda trim0 trim1 trim2 trim3 trim4 fb vcore |
-| suivet_buffer | vdd vss ib inp inn out |
+| suivet_buffer | vdd vss ib run inp inn out |
 | suivet | vdd vss trim0 trim1 trim2 trim3 trim4 vref |
 
 ## 4. Use
