@@ -36,15 +36,25 @@ schematics with estimated wire loads.
           │              │                suivet_core (drawn)          │
      suivet_startup   suivet_bias ── ib_vth ──► suivet_vth ── vth ──┐   │
           │ (vbn, vbp,   │  µT² bias                                ▼   │
-          │  vcore,      ├── ib_adda ──────────────► suivet_adda ◄── suivet_trim ◄── trim[4:0]
-          │  ib_vth)     │                              vcore │ fb
-          └──────────────┴── ib_buf ──► suivet_buffer ◄───────┘
+          │  loop,       ├── ib_adda ──────────────► suivet_adda ◄── suivet_trim ◄── trim[4:0]
+          │  vcore, run) │                              vcore │ fb
+          └──────run─────┴── ib_buf ──► suivet_buffer ◄───────┘
                                           inp    out ──► vref ──► 5 pF MIM + switched 1 pF
 
 The start-up kicks the bias source until its current passes about half of
-its nominal value, and holds the amplifier's output at vss until the bias is
-up. It then bleeds part of the extractor's input current for about 100 us,
-so VREF rises into its final value from below.
+its nominal value, ties the amplifier's output to vss and holds the
+follower's output device off until the bias is up, and releases the follower
+35 to 51 us later through a timer that follows the bias current, not the
+supply. A supply dip that collapses the bias runs the sequence again.
+
+The electrical characteristics of sections 3 to 7 and the curves come from
+the sign-off run of commit dc8a726, before the start-up, the follower's
+compensation and the amplifier's mirror reference were changed, and were not
+rerun for this datasheet. The README gives every row from the sign-off run
+of commit 05df968 with the present circuit: supply current 6.16 uA at tt,
+PSRR at 100 Hz 32.6 dB at worst, noise 41.3 uVrms at worst, trimmed TC 16.4
+to 24.3 ppm/°C, VREF within 1 % by 100 us at every corner (0.033 % at
+worst) and a power-up peak of at most 6.7 %.
 
 2. Pins
 =======
@@ -911,12 +921,14 @@ changes while the reference runs was not simulated.
 ------------------
 
 The trim code should be valid when the supply ramps. In the benches vdd
-ramps from 0 V in 10 us. The start-up then kicks the bias source, holds the
-amplifier's output at vss until the bias current is up, and bleeds part of
-the extractor's current for about 100 us, so VREF settles into its final
-value from below. The peak stays within 6.0 % above the final value over
-60 parts. VREF is within 0.59 % of its final value 200 us after the start
-of the ramp in every case run, so the converter should not use it earlier.
+ramps from 0 V in 10 us. The start-up then kicks the bias source, ties the
+amplifier's output to vss and holds the follower off until the bias current
+is up, and releases the follower 35 to 51 us later. VREF stays at most
+6.7 % above its final value over 60 parts and at codes 0, 16 and 31, and is
+within 1 % of it from 60 to 80 us after the start of the ramp (sign-off run
+of commit 05df968 and design notes, section 9.7), so the converter should
+not use it earlier than 100 us. A dip of the supply to 0.9 V for 50 us
+lifts VREF by at most 2.7 %, and a 1 ms ramp by at most 5.4 %.
 
 9. Known limits
 ===============
