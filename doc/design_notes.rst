@@ -1476,7 +1476,9 @@ at slow, code 0 fell to 5.9° at 1.50 V. XMZ (nfet_01v8_lvt W 40 L 1) now
 shares its gate-source voltage with XMRD (W 4 L 1), a diode whose source is
 on the output and which is fed 44 to 63 nA from a four-stack of the bias
 unit through a PMOS mirror, so XMZ stays at 3.3 to 4.4/gm2 (62 to 75 kohm)
-at every corner and at 1.45 V. run holds the output device off through XMH,
+at every corner and at 1.45 V. The follower draws 3.7 to 3.8 uA at tt in its
+block testbench, against its 2.6 uA budget, since the output device needs
+2.5 to 3.2 uA for 50 uS of gm2. run holds the output device off through XMH,
 and two long devices gated by run keep the Miller capacitor's lower plate on
 the output while the bias is absent. The figures are in the sign-off run and
 in the block testbench (benches/blocks/buffer.sp, six cases).

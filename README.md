@@ -134,4 +134,4 @@ One whole `signoff run signoff/suivet.toml` of commit 05df968 took 12 min 31 s o
 
 ## 7. CI
 
-`.ci/run` prints its wall time on its last line. On a clean clone of commit dc8a726 on 8 cores, with an empty HOME, it took 505 s: pytest passed 122 tests, `signoff run signoff/suivet.toml` ended with SIGNOFF PASS and `signoff run signoff/suivet_core.toml` with SIGNOFF OPEN (exit 0). In that run the spec check of the main configuration took 386 s and its faults 28 s. The CI time budget is 30 minutes on 8 cores.
+`.ci/run` prints its wall time on its last line. On a clean clone of commit 8601f8b on 8 cores, with an empty HOME and a copy of the shared documents beside it, it took 907 s: pytest passed 165 tests, `signoff run signoff/suivet.toml` ended with SIGNOFF PASS (spec 689 s, faults 62 s) and `signoff run signoff/suivet_core.toml` with SIGNOFF OPEN on its TC row only (exit 0). That is 7 s over the 15 minutes aimed at for 8 cores, and within the CI budget of 30 minutes; the 20 samples at ss and 1.98 V, the three-code power-up and the 2 ms slow ramp take most of the added time.
