@@ -7,7 +7,7 @@
 * ----------------------------------------------------------------------------
 * Current sense
 * ----------------------------------------------------------------------------
-XSP   sense   vbp     vdd     vdd  sky130_fd_pr__pfet_01v8     W=5     L=10   nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58              $ 0.15 to 0.17 of I_B, most of the 39 to 52 nA static current
+XSP   sense   vbp     vdd     vdd  sky130_fd_pr__pfet_01v8     W=5     L=10   nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58              $ 0.15 to 0.17 of I_B, half the 62 to 70 nA static current
 XSN   sense   vbn     replica vss  sky130_fd_pr__nfet_01v8     W=1.5   L=20   nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58              $ a quarter of XMN3 drawn, 0.21 to 0.23 of its current
 XSW   replica replica vss     vss  sky130_fd_pr__nfet_01v8_lvt W=10    L=2    nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58                $ a quarter of XMW1
 XSD   sense   vbn     vbp     vdd  sky130_fd_pr__pfet_01v8     W=0.5   L=20   nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58              $ long, conducts only near zero current
@@ -20,7 +20,7 @@ XSBP  fast    vbn     vbp     vdd  sky130_fd_pr__pfet_01v8     W=0.5   L=2    nf
 XSBN  fast    vbn     vss     vss  sky130_fd_pr__nfet_01v8     W=0.42  L=1    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42            $ clears fast once vbn passes a threshold
 XSF   vbp     fast    vss     vss  sky130_fd_pr__nfet_01v8     W=1     L=1    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58                $ moves the 27 pF of vbp within the 10 us ramp
 XKN   kickn   sense   vss     vss  sky130_fd_pr__nfet_01v8     W=0.5   L=20   nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58              $ long, loses to XKU at the live sense level
-XKU   kickn   vbp     vdd     vdd  sky130_fd_pr__pfet_01v8     W=2     L=10   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58                $ about I_B/7, lifts kickn once I_B passes the threshold
+XKU   kickn   vbp     vdd     vdd  sky130_fd_pr__pfet_01v8     W=2     L=10   nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58                $ about I_B/16, lifts kickn once I_B passes the threshold
 XKP1  loop    kickn   kp1     vdd  sky130_fd_pr__pfet_01v8     W=0.5   L=20   nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58              $ stack of three, the clamp gate rises at tens of mV/us
 XKP2  kp1     kickn   kp2     vdd  sky130_fd_pr__pfet_01v8     W=0.5   L=20   nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58              $ one of three in series
 XKP3  kp2     kickn   vdd     vdd  sky130_fd_pr__pfet_01v8     W=0.5   L=20   nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58              $ one of three in series
@@ -28,7 +28,7 @@ XKP3  kp2     kickn   vdd     vdd  sky130_fd_pr__pfet_01v8     W=0.5   L=20   nf
 * ----------------------------------------------------------------------------
 * Bias monitor
 * ----------------------------------------------------------------------------
-XLP   vlow    vbp     vdd     vdd  sky130_fd_pr__pfet_01v8     W=0.5   L=20   nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58              $ about I_B/100, lifts vlow once vbp has collapsed
+XLP   vlow    vbp     vdd     vdd  sky130_fd_pr__pfet_01v8     W=0.5   L=20   nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58              $ about I_B/120, lifts vlow once vbp has collapsed
 XLN   vlow    vbp     vss     vss  sky130_fd_pr__nfet_01v8_lvt W=28    L=0.5  nf=1 ad=8.12 as=8.12 pd=56.58 ps=56.58              $ holds vlow down while vbp is above about 0.2 V, 0.34 V at slow and 1.45 V
 XRP1  ok      fast    rp1     vdd  sky130_fd_pr__pfet_01v8     W=0.42  L=1    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42            $ NOR of fast and vlow, minimum width
 XRP2  rp1     vlow    vdd     vdd  sky130_fd_pr__pfet_01v8     W=0.42  L=1    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42            $ as XRP1
@@ -45,11 +45,11 @@ XSR   vcore   okb     vss     vss  sky130_fd_pr__nfet_01v8     W=1     L=1    nf
 * ----------------------------------------------------------------------------
 * Release timer
 * ----------------------------------------------------------------------------
-XTP   tmr     vbp     vdd     vdd  sky130_fd_pr__pfet_01v8     W=0.5   L=10   nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58              $ about I_B/40, so the time tracks the bias
+XTP   tmr     vbp     vdd     vdd  sky130_fd_pr__pfet_01v8     W=0.5   L=10   nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58              $ about I_B/60, so the time tracks the bias
 XTR   tmr     okb     vss     vss  sky130_fd_pr__nfet_01v8     W=0.5   L=0.5  nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58              $ clears the timer while ok is low
 XTC   tmr     vss     sky130_fd_pr__cap_mim_m3_1  W=31    L=31                                                       $ about 2 pF, run 35 to 51 us after ok over the corners
 XTD   tdn     tmr     vss     vss  sky130_fd_pr__nfet_01v8     W=1     L=2    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58                $ trips near VT, so the time does not follow vdd
-XTU   tdn     vbp     vdd     vdd  sky130_fd_pr__pfet_01v8     W=0.5   L=10   nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58              $ about I_B/40
+XTU   tdn     vbp     vdd     vdd  sky130_fd_pr__pfet_01v8     W=0.5   L=10   nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58              $ about I_B/60, trips tdn near VT of XTD
 XTS   tdn     ok      vdd     vdd  sky130_fd_pr__pfet_01v8     W=0.42  L=0.5  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42            $ sets tdn while ok is low
 XIDP  run     tdn     vdd     vdd  sky130_fd_pr__pfet_01v8     W=0.42  L=1    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42            $ minimum width, no current once settled
 XIDN  run     tdn     vss     vss  sky130_fd_pr__nfet_01v8     W=0.42  L=1    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42            $ as XIDP
