@@ -65,10 +65,10 @@ crossings: $(STAMP) layout model
 	@mkdir -p build/crossings; status=0; \
 	for corner in $(CROSSINGS); do \
 	  echo "== crossing $$corner"; \
-	  $(SIGNOFF) sim benches/crossings.toml powerup lowstart psrr noise stability tc \
+	  $(SIGNOFF) sim benches/crossings.toml powerup lowstart psrr noise stability tc brownout slowramp powerup_codes \
 	    --corner $$corner --samples 0 --out build/crossings/$$corner \
 	    > build/crossings/$$corner.log 2>&1 || { status=1; echo "== $$corner failed"; }; \
-	  grep -E "^(powerup|lowstart|psrr|noise|stability|tc) $$corner:|^row " build/crossings/$$corner.log; \
+	  grep -E "^(powerup|lowstart|psrr|noise|stability|tc|brownout|slowramp|powerup_codes) $$corner:|^row " build/crossings/$$corner.log; \
 	done; exit $$status
 
 # README and datasheet curves; the tc runs take some minutes on two cores

@@ -29,7 +29,7 @@ XKP3  kp2     kickn   vdd     vdd  sky130_fd_pr__pfet_01v8     W=0.5   L=20   nf
 * Bias monitor
 * ----------------------------------------------------------------------------
 XLP   vlow    vbp     vdd     vdd  sky130_fd_pr__pfet_01v8     W=0.5   L=20   nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58              $ about I_B/120, lifts vlow once vbp has collapsed
-XLN   vlow    vbp     vss     vss  sky130_fd_pr__nfet_01v8_lvt W=28    L=0.5  nf=1 ad=8.12 as=8.12 pd=56.58 ps=56.58              $ holds vlow down while vbp is above about 0.2 V, 0.34 V at slow and 1.45 V
+XLN   vlow    vbp     vss     vss  sky130_fd_pr__nfet_01v8_lvt W=28    L=0.5  nf=1 ad=8.12 as=8.12 pd=56.58 ps=56.58              $ holds vlow down while vbp is above about 0.2 V; vbp is 0.36 V at slow and 1.45 V
 XRP1  ok      fast    rp1     vdd  sky130_fd_pr__pfet_01v8     W=0.42  L=1    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42            $ NOR of fast and vlow, minimum width
 XRP2  rp1     vlow    vdd     vdd  sky130_fd_pr__pfet_01v8     W=0.42  L=1    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42            $ as XRP1
 XRN1  ok      fast    vss     vss  sky130_fd_pr__nfet_01v8     W=0.42  L=1    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42            $ as XRP1
