@@ -19,6 +19,10 @@
 .include static.spice
 
 .control
+* A failed Newton solution falls back to a 400 us transient from power-up,
+* long enough for the start-up's release timer to expire.
+optran 1 1 1 0.5u 400u 0
+
 * vectors made before the first analysis live in the constant plot, so
 * every later plot sees them
 let wide_codes = vector(2)

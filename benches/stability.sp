@@ -48,6 +48,10 @@ vdis   pdis   0  dc 0
 vconn  pconn  0  dc {vdd}
 
 .control
+* A failed Newton solution falls back to a 400 us transient from power-up,
+* long enough for the start-up's release timer to expire.
+optran 1 1 1 0.5u 400u 0
+
 foreach code 0 31
   alterparam code = $code
   reset

@@ -2,7 +2,7 @@
 * suivet_adda.spice      Asymmetric amplifier adding the PTAT term
 * ============================================================================
 
-.subckt suivet_adda vdd vss ib vth fb out mir_g mir_d
+.subckt suivet_adda vdd vss ib vth fb out mir_g mir_d cas
 
 * ----------------------------------------------------------------------------
 * Input diode, 4 units of 50 nA at tt
@@ -25,26 +25,33 @@ XMT6  cs       ib     vss      vss  sky130_fd_pr__nfet_01v8     W=5  L=10 nf=1 a
 XMT7  cs       ib     vss      vss  sky130_fd_pr__nfet_01v8     W=5  L=10 nf=1 ad=1.45  as=1.45  pd=10.58 ps=10.58 $ one seventh of the tail, 50 um2 for flicker
 
 * ----------------------------------------------------------------------------
-* Mirror reference leg, 2 NMOS halves into 16 PMOS units (105 nA at tt)
+* Mirror reference leg, 2 NMOS halves into 16 PMOS units (100 nA at tt)
 * ----------------------------------------------------------------------------
 * 382 um2 in all, because mirror noise reaches vcore scaled by I_T/I_fb as
 * the tail's does. Each half is a parallel pair on top of another pair. In
 * the kit's model such a stack of W 5 units carries 5 to 6 % more than one
 * W 5 unit, so the units are 4.78 um wide: the leg then carries what two
-* single units of W 5 would, within 0.6 % at tt, slow and fast.
+* tail units carry, within 1.2 % at tt, slow and fast.
 XMR1A ref_mid1 ib     vss      vss  sky130_fd_pr__nfet_01v8     W=4.78 L=10 nf=1 ad=1.3862 as=1.3862 pd=10.14 ps=10.14 $ W 9.56 L 20 a half as two by two units, 44 to 62 nA a half over the corners
 XMR1B ref_mid1 ib     vss      vss  sky130_fd_pr__nfet_01v8     W=4.78 L=10 nf=1 ad=1.3862 as=1.3862 pd=10.14 ps=10.14 $ lower pair, 191 um2 a half for flicker
-XMR1C mir_g    ib     ref_mid1 vss  sky130_fd_pr__nfet_01v8     W=4.78 L=10 nf=1 ad=1.3862 as=1.3862 pd=10.14 ps=10.14 $ upper pair, 191 um2 a half for flicker
-XMR1D mir_g    ib     ref_mid1 vss  sky130_fd_pr__nfet_01v8     W=4.78 L=10 nf=1 ad=1.3862 as=1.3862 pd=10.14 ps=10.14 $ upper pair, 191 um2 a half for flicker
+XMR1C ref_top  ib     ref_mid1 vss  sky130_fd_pr__nfet_01v8     W=4.78 L=10 nf=1 ad=1.3862 as=1.3862 pd=10.14 ps=10.14 $ upper pair, 191 um2 a half for flicker
+XMR1D ref_top  ib     ref_mid1 vss  sky130_fd_pr__nfet_01v8     W=4.78 L=10 nf=1 ad=1.3862 as=1.3862 pd=10.14 ps=10.14 $ upper pair, 191 um2 a half for flicker
 XMR2A ref_mid2 ib     vss      vss  sky130_fd_pr__nfet_01v8     W=4.78 L=10 nf=1 ad=1.3862 as=1.3862 pd=10.14 ps=10.14 $ lower pair, 191 um2 a half for flicker
 XMR2B ref_mid2 ib     vss      vss  sky130_fd_pr__nfet_01v8     W=4.78 L=10 nf=1 ad=1.3862 as=1.3862 pd=10.14 ps=10.14 $ lower pair, 191 um2 a half for flicker
-XMR2C mir_g    ib     ref_mid2 vss  sky130_fd_pr__nfet_01v8     W=4.78 L=10 nf=1 ad=1.3862 as=1.3862 pd=10.14 ps=10.14 $ upper pair, 191 um2 a half for flicker
-XMR2D mir_g    ib     ref_mid2 vss  sky130_fd_pr__nfet_01v8     W=4.78 L=10 nf=1 ad=1.3862 as=1.3862 pd=10.14 ps=10.14 $ upper pair, 191 um2 a half for flicker
-* The always-on series switch copies the trim switches, so the diode units
-* see the drain voltage of the trim units within 5 mV at tt and slow. At
-* fast it is fully on and their drains sit 0.25 V above the trim units', a
-* mirror gain error common to every code that the trim absorbs.
-XMSD  mir_g    vss    head     vdd  sky130_fd_pr__pfet_01v8     W=16 L=0.5 nf=1 ad=4.64  as=4.64  pd=32.58 ps=32.58 $ 1 um a unit, as in the trim switches
+XMR2C ref_top  ib     ref_mid2 vss  sky130_fd_pr__nfet_01v8     W=4.78 L=10 nf=1 ad=1.3862 as=1.3862 pd=10.14 ps=10.14 $ upper pair, 191 um2 a half for flicker
+XMR2D ref_top  ib     ref_mid2 vss  sky130_fd_pr__nfet_01v8     W=4.78 L=10 nf=1 ad=1.3862 as=1.3862 pd=10.14 ps=10.14 $ upper pair, 191 um2 a half for flicker
+* The leg's lvt cascodes, gates on ib, hold its drain at 0.16 to 0.19 V, so
+* its current no longer follows mir_g, which moves with vdd.
+XMRC1 mir_g    ib     ref_top  vss  sky130_fd_pr__nfet_01v8_lvt W=20 L=1  nf=1 ad=5.8   as=5.8   pd=40.58 ps=40.58 $ gm/Id about 28, 45 to 55 nA, drain 69 to 90 mV over VDSsat + 50 mV
+XMRC2 mir_g    ib     ref_top  vss  sky130_fd_pr__nfet_01v8_lvt W=20 L=1  nf=1 ad=5.8   as=5.8   pd=40.58 ps=40.58 $ as XMRC1, one a half of the leg
+* The series switches of the mirror are its cascodes: their gates sit on cas
+* when on, so the drain of every unit, diode side and trim side alike, is held
+* 0.22 to 0.33 V under vdd at every code and supply. cas is a diode stack's
+* drop under vdd, fed by a copy of the input current.
+XMCN  cas      ib     vss      vss  sky130_fd_pr__nfet_01v8     W=5  L=10 nf=1 ad=1.45  as=1.45  pd=10.58 ps=10.58 $ one input unit, 45 to 56 nA
+XMCP1 cas      cas    cp1      vdd  sky130_fd_pr__pfet_01v8     W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ W/L 1/80 with XMCP2, its VSG exceeds the switches' by the units' VSD
+XMCP2 cp1      cas    vdd      vdd  sky130_fd_pr__pfet_01v8     W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ one of two in series, the kit has no pfet_01v8 model above L 20
+XMSD  mir_g    cas    head     vdd  sky130_fd_pr__pfet_01v8     W=16 L=0.5 nf=1 ad=4.64  as=4.64  pd=32.58 ps=32.58 $ 1 um a unit as in the trim switches, weak inversion
 XMD01 head     mir_g  vdd      vdd  sky130_fd_pr__pfet_01v8     W=1.5 L=15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 5.5 to 7.7 nA over the corners, gm/Id 15 to 20, matched to the trim units
 XMD02 head     mir_g  vdd      vdd  sky130_fd_pr__pfet_01v8     W=1.5 L=15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as XMD01, 22 um2 to match the trim units
 XMD03 head     mir_g  vdd      vdd  sky130_fd_pr__pfet_01v8     W=1.5 L=15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ as XMD01, 22 um2 to match the trim units
@@ -69,7 +76,10 @@ XMD16 head     mir_g  vdd      vdd  sky130_fd_pr__pfet_01v8     W=1.5 L=15 nf=1 
 * below vth. The fb device is short because its higher threshold (about
 * 70 mV over the vth device's) lifts VREF by the same amount.
 XMA   mir_d    vth    cs       vss  sky130_fd_pr__nfet_01v8_lvt W=1.5 L=20 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ W/L 1/13, 44 to 301 nA from code 0 to 31 over the corners, gm/Id 9 to 21
-XMF   vdd      fb     cs       vss  sky130_fd_pr__nfet_01v8_lvt W=80 L=0.5 nf=1 ad=23.2  as=23.2  pd=160.58 ps=160.58 $ W/L 160, 82 to 350 nA, gm/Id 24 to 34, near weak inversion
+XMF   fdrain   fb     cs       vss  sky130_fd_pr__nfet_01v8_lvt W=80 L=0.5 nf=1 ad=23.2  as=23.2  pd=160.58 ps=160.58 $ W/L 160, 82 to 350 nA, gm/Id 24 to 34, near weak inversion
+* The fb device is short, so its drain is cascoded: on vdd its VGS followed
+* the supply through DIBL by about 10 mV/V.
+XMFC  vdd      vth    fdrain   vss  sky130_fd_pr__nfet_01v8_lvt W=40 L=0.5 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ gm/Id about 29, holds fdrain 0.09 to 0.18 V over cs at every code
 
 * ----------------------------------------------------------------------------
 * Second stage

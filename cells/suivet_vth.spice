@@ -7,17 +7,36 @@
 * ----------------------------------------------------------------------------
 * Input mirror
 * ----------------------------------------------------------------------------
-XMN1  ib     ib    vss   vss  sky130_fd_pr__nfet_01v8 W=20 L=20 nf=1 ad=5.8  as=5.8  pd=40.58 ps=40.58 $ 87 to 116 nA over the corners, 400 um2 since its noise reaches vth through ln I
-XMN2  ib     ib    vss   vss  sky130_fd_pr__nfet_01v8 W=20 L=20 nf=1 ad=5.8  as=5.8  pd=40.58 ps=40.58 $ 400 um2 as XMN1, 100 nA at tt
-XMN3  pb     ib    vss   vss  sky130_fd_pr__nfet_01v8 W=20 L=20 nf=1 ad=5.8  as=5.8  pd=40.58 ps=40.58 $ 400 um2 as XMN1, 100 nA at tt
+* Each unit has an nfet_01v8_lvt cascode with its gate on ib. The lvt
+* threshold sits about 0.11 V under the unit's, so the units' drains settle
+* at 0.13 to 0.17 V, the same on both sides, and pb no longer reaches XMN3.
+XMN1  n1     ib    vss   vss  sky130_fd_pr__nfet_01v8     W=20 L=20 nf=1 ad=5.8  as=5.8  pd=40.58 ps=40.58 $ 87 to 116 nA over the corners, 400 um2 since its noise reaches vth through ln I
+XMN2  n1     ib    vss   vss  sky130_fd_pr__nfet_01v8     W=20 L=20 nf=1 ad=5.8  as=5.8  pd=40.58 ps=40.58 $ 400 um2 as XMN1, 100 nA at tt
+XMN3  n3     ib    vss   vss  sky130_fd_pr__nfet_01v8     W=20 L=20 nf=1 ad=5.8  as=5.8  pd=40.58 ps=40.58 $ 400 um2 as XMN1, 100 nA at tt
+XMNC1 ib     ib    n1    vss  sky130_fd_pr__nfet_01v8_lvt W=20 L=1  nf=1 ad=5.8  as=5.8  pd=40.58 ps=40.58 $ gm/Id 26 to 30, holds n1 42 to 59 mV above VDSsat + 50 mV
+XMNC2 ib     ib    n1    vss  sky130_fd_pr__nfet_01v8_lvt W=20 L=1  nf=1 ad=5.8  as=5.8  pd=40.58 ps=40.58 $ as XMNC1, one a unit
+XMNC3 pb     ib    n3    vss  sky130_fd_pr__nfet_01v8_lvt W=20 L=1  nf=1 ad=5.8  as=5.8  pd=40.58 ps=40.58 $ as XMNC1, VDS 0.36 to 0.87 V
 
 * ----------------------------------------------------------------------------
 * PMOS feeds, 1 : 1 : 2
 * ----------------------------------------------------------------------------
-XMP1  pb     pb    vdd   vdd  sky130_fd_pr__pfet_01v8 W=20 L=20 nf=1 ad=5.8  as=5.8  pd=40.58 ps=40.58 $ IC 1.3 to 1.5, 400 um2 for flicker, W/L 1 keeps pb at 0.49 V when slow
-XMP2  vth    pb    vdd   vdd  sky130_fd_pr__pfet_01v8 W=20 L=20 nf=1 ad=5.8  as=5.8  pd=40.58 ps=40.58 $ 400 um2 as XMP1, a 100 nA feed at tt
-XMP3  mid    pb    vdd   vdd  sky130_fd_pr__pfet_01v8 W=20 L=20 nf=1 ad=5.8  as=5.8  pd=40.58 ps=40.58 $ 400 um2 as XMP1, a 100 nA feed at tt
-XMP4  mid    pb    vdd   vdd  sky130_fd_pr__pfet_01v8 W=20 L=20 nf=1 ad=5.8  as=5.8  pd=40.58 ps=40.58 $ 400 um2 as XMP1, a 100 nA feed at tt
+* A cascode on every feed, the diode side's included, holds each feed's
+* drain 0.22 to 0.32 V under vdd, whatever vdd and the feed's load.
+XMP1  p1     pb    vdd   vdd  sky130_fd_pr__pfet_01v8     W=20 L=20 nf=1 ad=5.8  as=5.8  pd=40.58 ps=40.58 $ IC 1.3 to 1.5, 400 um2 for flicker, W/L 1 keeps pb at 0.49 V when slow
+XMP2  p2     pb    vdd   vdd  sky130_fd_pr__pfet_01v8     W=20 L=20 nf=1 ad=5.8  as=5.8  pd=40.58 ps=40.58 $ 400 um2 as XMP1, a 100 nA feed at tt
+XMP3  p3     pb    vdd   vdd  sky130_fd_pr__pfet_01v8     W=20 L=20 nf=1 ad=5.8  as=5.8  pd=40.58 ps=40.58 $ 400 um2 as XMP1, a 100 nA feed at tt
+XMP4  p4     pb    vdd   vdd  sky130_fd_pr__pfet_01v8     W=20 L=20 nf=1 ad=5.8  as=5.8  pd=40.58 ps=40.58 $ 400 um2 as XMP1, a 100 nA feed at tt
+XMQ1  pb     vcp   p1    vdd  sky130_fd_pr__pfet_01v8     W=40 L=1  nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ gm/Id 19 to 21, low VSG leaves the feed 0.11 to 0.20 V over VDSsat + 50 mV
+XMQ2  vth    vcp   p2    vdd  sky130_fd_pr__pfet_01v8     W=40 L=1  nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ as XMQ1, 0.32 to 0.53 V over VDSsat + 50 mV at vth
+XMQ3  mid    vcp   p3    vdd  sky130_fd_pr__pfet_01v8     W=40 L=1  nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ as XMQ1, one a feed
+XMQ4  mid    vcp   p4    vdd  sky130_fd_pr__pfet_01v8     W=40 L=1  nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ as XMQ1, one a feed
+
+* ----------------------------------------------------------------------------
+* Cascode bias
+* ----------------------------------------------------------------------------
+XMNB  vcp    ib    vss   vss  sky130_fd_pr__nfet_01v8     W=5  L=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ a quarter unit, 21 to 28 nA
+XMPB1 vcp    vcp   pb1   vdd  sky130_fd_pr__pfet_01v8     W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ W/L 1/80 with XMPB2, its VSG exceeds the cascodes' by the feeds' VSD, 0.22 to 0.32 V
+XMPB2 pb1    vcp   vdd   vdd  sky130_fd_pr__pfet_01v8     W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ one of two in series, the kit has no pfet_01v8 model above L 20
 
 * ----------------------------------------------------------------------------
 * Self-cascode, upper stack

@@ -21,9 +21,9 @@ set bias_legend {
     B {nfet_01v8 5    10 vss      ib_adda ib_adda}
     T {nfet_01v8 5    10 vss      ib_adda cs}
     L {nfet_01v8 4.78 10 vss      ib_adda ref_mid1}
-    U {nfet_01v8 4.78 10 ref_mid1 ib_adda mir_g}
+    U {nfet_01v8 4.78 10 ref_mid1 ib_adda ref_top}
     l {nfet_01v8 4.78 10 vss      ib_adda ref_mid2}
-    u {nfet_01v8 4.78 10 ref_mid2 ib_adda mir_g}
+    u {nfet_01v8 4.78 10 ref_mid2 ib_adda ref_top}
     D {nfet_01v8 5    10 vss      vss     vss}
 }
 
@@ -32,20 +32,21 @@ set bias_legend {
 # ----------------------------------------------------------------------------
 
 # Reference R (head), fixed F and bits 0 to 4 are each point-symmetric about
-# bit 0 at the centre, inside one ring of dummies.
+# bit 0 at the centre, inside one ring of dummies. Four places of the array
+# hold dummies too, since the fixed section has four units.
 set trim_map {
     DDDDDDD
-    DR34F4D
+    DR34D4D
     D2RF4RD
     D414R3D
-    DF2RRRD
+    DD2RRRD
     D43RF3D
     D44044D
     D3FR34D
-    DRRR2FD
+    DRRR2DD
     D3R414D
     DR4FR2D
-    D4F43RD
+    D4D43RD
     DDDDDDD
 }
 set trim_legend {
@@ -64,12 +65,13 @@ set trim_legend {
 # ----------------------------------------------------------------------------
 
 # The fb device is split in two halves about the vth device, so both share
-# their centroid at cs.
+# their centroid at cs. Its drain cascode stands outside the dummies.
 set pair {
+    {nfet_01v8_lvt 40  0.5 fdrain vth vdd}
     {nfet_01v8_lvt 40  0.5 vss vss vss}
-    {nfet_01v8_lvt 40  0.5 cs  fb  vdd}
+    {nfet_01v8_lvt 40  0.5 cs  fb  fdrain}
     {nfet_01v8_lvt 1.5 20  cs  vth mir_d}
-    {nfet_01v8_lvt 40  0.5 cs  fb  vdd}
+    {nfet_01v8_lvt 40  0.5 cs  fb  fdrain}
     {nfet_01v8_lvt 40  0.5 vss vss vss}
 }
 
@@ -88,11 +90,11 @@ set miller {w 30 l 17 top vcore bottom mir_d}
 # ----------------------------------------------------------------------------
 
 set logic_n {
-    {nfet_01v8 0.42 0.15 vss   trim0   select0}
-    {nfet_01v8 0.42 0.15 vss   trim1   select1}
-    {nfet_01v8 0.42 0.15 vss   trim2   select2}
-    {nfet_01v8 0.42 0.15 vss   trim3   select3}
-    {nfet_01v8 0.42 0.15 vss   trim4   select4}
+    {nfet_01v8 0.42 0.15 cas   trim0   select0}
+    {nfet_01v8 0.42 0.15 cas   trim1   select1}
+    {nfet_01v8 0.42 0.15 cas   trim2   select2}
+    {nfet_01v8 0.42 0.15 cas   trim3   select3}
+    {nfet_01v8 0.42 0.15 cas   trim4   select4}
 }
 set logic_p {
     {pfet_01v8 0.42 0.15 vdd   trim0   select0}
@@ -100,13 +102,22 @@ set logic_p {
     {pfet_01v8 0.42 0.15 vdd   trim2   select2}
     {pfet_01v8 0.42 0.15 vdd   trim3   select3}
     {pfet_01v8 0.42 0.15 vdd   trim4   select4}
-    {pfet_01v8 16   0.5  head  vss     mir_g}
-    {pfet_01v8 8    0.5  fixed vss     mir_d}
+    {pfet_01v8 16   0.5  head  cas     mir_g}
+    {pfet_01v8 4    0.5  fixed cas     mir_d}
     {pfet_01v8 1    0.5  bit0  select0 mir_d}
     {pfet_01v8 2    0.5  bit1  select1 mir_d}
     {pfet_01v8 4    0.5  bit2  select2 mir_d}
     {pfet_01v8 8    0.5  bit3  select3 mir_d}
     {pfet_01v8 16   0.5  bit4  select4 mir_d}
+    {pfet_01v8 0.5  20   cp1   cas     cas}
+    {pfet_01v8 0.5  20   vdd   cas     cp1}
+}
+
+# Cascodes of the mirror reference leg and the sink of the cascode bias
+set cascode_n {
+    {nfet_01v8_lvt 20 1  ref_top ib_adda mir_g}
+    {nfet_01v8     5  10 vss     ib_adda cas}
+    {nfet_01v8_lvt 20 1  ref_top ib_adda mir_g}
 }
 
 # ----------------------------------------------------------------------------
@@ -115,7 +126,8 @@ set logic_p {
 
 # The upper (U) and lower (L) stacks of the self-cascode interleave as
 # ULLU over LUUL, a common centroid in two rows; the input units take a row
-# of their own. The feeds to mid take the ends of their row.
+# of their own, their cascodes the next in the same order. The feeds to mid
+# take the ends of their row, and each cascode stands above its feed.
 set vth_map {ULLU LUUL}
 set vth_legend {
     U {nfet_01v8 1.5 20 up}
@@ -126,15 +138,29 @@ set vth_units {
     low {{low1 vth mid} {low2 vth low1} {low3 vth low2} {vss vth low3}}
 }
 set vth_inputs {
-    {nfet_01v8 20 20 vss ib_vth ib_vth}
-    {nfet_01v8 20 20 vss ib_vth pb}
-    {nfet_01v8 20 20 vss ib_vth ib_vth}
+    {nfet_01v8 20 20 vss ib_vth n1}
+    {nfet_01v8 20 20 vss ib_vth n3}
+    {nfet_01v8 20 20 vss ib_vth n1}
+}
+set vth_input_cascodes {
+    {nfet_01v8_lvt 20 1  n1  ib_vth ib_vth}
+    {nfet_01v8_lvt 20 1  n3  ib_vth pb}
+    {nfet_01v8_lvt 20 1  n1  ib_vth ib_vth}
+    {nfet_01v8     5  20 vss ib_vth vcp}
 }
 set vth_p {
-    {pfet_01v8 20 20 vdd pb     mid}
-    {pfet_01v8 20 20 vdd pb     pb}
-    {pfet_01v8 20 20 vdd pb     vth}
-    {pfet_01v8 20 20 vdd pb     mid}
+    {pfet_01v8 20 20 vdd pb     p3}
+    {pfet_01v8 20 20 vdd pb     p1}
+    {pfet_01v8 20 20 vdd pb     p2}
+    {pfet_01v8 20 20 vdd pb     p4}
+}
+set vth_p_cascodes {
+    {pfet_01v8 40  1  p3  vcp mid}
+    {pfet_01v8 40  1  p1  vcp pb}
+    {pfet_01v8 40  1  p2  vcp vth}
+    {pfet_01v8 40  1  p4  vcp mid}
+    {pfet_01v8 0.5 20 pb1 vcp vcp}
+    {pfet_01v8 0.5 20 vdd vcp pb1}
 }
 
 # ----------------------------------------------------------------------------
@@ -175,7 +201,7 @@ proc stacked {map legend units} {
     return $rows
 }
 
-set vth_n [list {*}[stacked $vth_map $vth_legend $vth_units] $vth_inputs]
+set vth_n [list {*}[stacked $vth_map $vth_legend $vth_units] $vth_inputs $vth_input_cascodes]
 
 set groups [dict create \
     bias    [list n left  [mapped [list $bias_map] $bias_legend]] \
@@ -183,21 +209,22 @@ set groups [dict create \
     pair    [list n right [list $pair]] \
     logic_n [list n left  [list $logic_n]] \
     logic_p [list p left  [list $logic_p]] \
+    cascode_n [list n left [list $cascode_n]] \
     stage_n [list n right [list $stage_n]] \
     stage_p [list p right $stage_p] \
     miller_a [list cap right $miller] \
     miller_b [list cap right $miller] \
     vth_n   [list n left  $vth_n] \
-    vth_p   [list p right [list $vth_p]]]
+    vth_p   [list p right [list $vth_p $vth_p_cascodes]]]
 
 set bands {
     {bias}                    {}
-    {trim logic_n logic_p}    {pair stage_n stage_p miller_a miller_b}
+    {trim logic_n logic_p cascode_n}    {pair stage_n stage_p miller_a miller_b}
     {vth_n}                   {vth_p}
 }
 
-set net_order {vdd vss ib_adda ib_vth cs mir_g ref_mid1 ref_mid2 mir_d vth fb vcore
-               pb mid up1 up2 up3 low1 low2 low3 head fixed
+set net_order {vdd vss ib_adda ib_vth cs mir_g ref_mid1 ref_mid2 ref_top mir_d vth fb fdrain vcore
+               cas cp1 pb n1 n3 p1 p2 p3 p4 vcp pb1 mid up1 up2 up3 low1 low2 low3 head fixed
                bit0 bit1 bit2 bit3 bit4 select0 select1 select2 select3 select4
                trim0 trim1 trim2 trim3 trim4}
 set ports {vdd vss ib_vth ib_adda trim0 trim1 trim2 trim3 trim4 fb vcore}

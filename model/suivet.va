@@ -46,7 +46,7 @@ module suivet(vdd, vss, trim0, trim1, trim2, trim3, trim4, vref);
     parameter real nt1  = 0.0;
 
     // units of the fixed section and of each trim bit, binary as drawn
-    parameter real fixed_units = 8.0;
+    parameter real fixed_units = 4.0;
     parameter real w0 = 1.0;
     parameter real w1 = 2.0;
     parameter real w2 = 4.0;

@@ -197,3 +197,50 @@ def worst(values, higher_is_worse=True):
     """The worst of a set of figures, refusing an empty or non-finite set."""
     array = _finite_array("figures", values)
     return float(array.max() if higher_is_worse else array.min())
+
+
+# ----------------------------------------------------------------------------
+# Supply rejection and line regulation
+# ----------------------------------------------------------------------------
+
+def lowest_in_band(frequencies, values, low, high):
+    """Lowest value and its frequency over a band that the sweep must cover."""
+    freqs = _finite_array("frequencies", frequencies)
+    values = _finite_array("values", values)
+    if freqs.size != values.size:
+        raise MeasureError("frequencies and values differ in length")
+    if np.any(np.diff(freqs) <= 0) or freqs[0] <= 0:
+        raise MeasureError("frequencies must be positive and rising")
+    if not 0 < low < high:
+        raise MeasureError("the band must run from a positive frequency upward")
+    if freqs[0] > low * (1 + 1e-6) or freqs[-1] < high * (1 - 1e-6):
+        raise MeasureError(f"the sweep {freqs[0]:g} to {freqs[-1]:g} Hz does not cover "
+                           f"{low:g} to {high:g} Hz")
+    inside = (freqs >= low * (1 - 1e-6)) & (freqs <= high * (1 + 1e-6))
+    k = int(np.argmin(values[inside]))
+    return float(values[inside][k]), float(freqs[inside][k])
+
+
+def line_regulation_mv_per_v(supplies, values, low, high):
+    """Slope of a DC supply sweep between two supplies, in mV per volt.
+
+    The end points are taken by interpolation, and the steepest slope
+    between neighbouring points inside the range is returned beside it.
+    """
+    supply = _finite_array("supplies", supplies)
+    value = _finite_array("values", values)
+    if supply.size != value.size:
+        raise MeasureError("supplies and values differ in length")
+    if supply.size < 2 or np.any(np.diff(supply) <= 0):
+        raise MeasureError("supplies must be rising")
+    if not low < high:
+        raise MeasureError("the range must run from a low to a high supply")
+    if supply[0] > low + 1e-9 or supply[-1] < high - 1e-9:
+        raise MeasureError(f"the sweep {supply[0]:g} to {supply[-1]:g} V does not cover "
+                           f"{low:g} to {high:g} V")
+    ends = np.interp([low, high], supply, value)
+    slope = (ends[1] - ends[0]) / (high - low) * 1e3
+    inside = (supply >= low - 1e-9) & (supply <= high + 1e-9)
+    local = np.diff(value[inside]) / np.diff(supply[inside]) * 1e3
+    steepest = float(local[np.argmax(np.abs(local))]) if local.size else float(slope)
+    return float(slope), steepest

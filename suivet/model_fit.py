@@ -13,11 +13,11 @@ KELVIN = 273.15
 NOMINAL = 27.0
 
 # binary-weighted trim: the fixed section and the largest code, in units
-FIXED_UNITS = 8
+FIXED_UNITS = 4
 LARGEST_CODE = 31
 
 # pair sweep points used, as the vth device's share of the tail
-PAIR_SHARE = (0.12, 0.76)
+PAIR_SHARE = (0.05, 0.76)
 
 # noise fit band, below the follower's own roll-off
 NOISE_BAND = (0.1, 1e4)
@@ -87,7 +87,7 @@ def fit_pair(sweeps):
     """Pair law and tail modulation from the pair sweeps.
 
     Each sweep holds temperature, dv (fb - vth), ia, if and cs. Points where
-    the vth device carries between 12 % and 76 % of the tail (PAIR_SHARE)
+    the vth device carries between 5 % and 76 % of the tail (PAIR_SHARE)
     are used.
     """
     if not sweeps:
@@ -200,7 +200,7 @@ def fit_units(pair, temperatures, dv_low, dv_high):
 
 def bit_weights(currents):
     """Units of each trim bit from the mirror's current at code 0 and with
-    each bit alone, one unit being an eighth of the fixed section."""
+    each bit alone, one unit being a quarter of the fixed section."""
     currents = _finite("trim mirror currents", currents)
     if len(currents) != 6 or currents[0] <= 0:
         raise FitError("trim mirror currents are not code 0 and the five bits")

@@ -21,6 +21,11 @@ set ngbehavior=hsa
 """
 
 
+# A failed Newton solution falls back to a 400 us transient from power-up,
+# long enough for the start-up's release timer to expire.
+OPERATING_FALLBACK = "optran 1 1 1 0.5u 400u 0"
+
+
 class SpiceError(RuntimeError):
     pass
 
@@ -58,6 +63,7 @@ class Simulator:
             stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
             text=True, bufsize=1)
         self.command("echo loaded")
+        self.command(OPERATING_FALLBACK)
 
     def command(self, text):
         if self.process.poll() is not None:

@@ -97,10 +97,40 @@ while index <= 3
   echo "fb_share_c31_$name = $&fb_share"
   echo "idd_vth_{$name}_ua = $&supply"
 
+  set vcore_nominal = $&v(vcore)
+
+  * ---------------------------------------------------------------------------
+  * Supply rejection and cascode headroom, code 16
+  * ---------------------------------------------------------------------------
+  * The bias stand-ins do not follow the supply, so this is the extractor's
+  * and the amplifier's own path. Each margin is VDS - VDSsat - 50 mV.
+  let feed = v(vdd) - v(xvth.p2) - abs(@m.xvth.xmp2.msky130_fd_pr__pfet_01v8[vdsat]) - 0.05
+  let feed_mid = v(vdd) - v(xvth.p3) - abs(@m.xvth.xmp3.msky130_fd_pr__pfet_01v8[vdsat]) - 0.05
+  let cascode = v(xvth.p2) - v(vth) - abs(@m.xvth.xmq2.msky130_fd_pr__pfet_01v8[vdsat]) - 0.05
+  let input = v(xvth.n3) - @m.xvth.xmn3.msky130_fd_pr__nfet_01v8[vdsat] - 0.05
+  let input_cascode = v(xvth.pb) - v(xvth.n3) - @m.xvth.xmnc3.msky130_fd_pr__nfet_01v8_lvt[vdsat] - 0.05
+  let fb_device = v(xadda.fdrain) - v(xadda.cs) - @m.xadda.xmf.msky130_fd_pr__nfet_01v8_lvt[vdsat] - 0.05
+  let reference = v(xadda.ref_top) - @m.xadda.xmr1c.msky130_fd_pr__nfet_01v8[vdsat] - 0.05
+  let mirror = v(vdd) - v(xadda.head) - abs(@m.xadda.xmd01.msky130_fd_pr__pfet_01v8[vdsat]) - 0.05
+  echo "margin_feed_{$name}_v = $&feed"
+  echo "margin_feed_mid_{$name}_v = $&feed_mid"
+  echo "margin_feed_cascode_{$name}_v = $&cascode"
+  echo "margin_input_{$name}_v = $&input"
+  echo "margin_input_cascode_{$name}_v = $&input_cascode"
+  echo "margin_fb_device_{$name}_v = $&fb_device"
+  echo "margin_reference_{$name}_v = $&reference"
+  echo "margin_mirror_{$name}_v = $&mirror"
+  alter vsupply acmag = 1
+  ac lin 1 100 100
+  let vth_gain = 1000*abs(v(vth))
+  let vcore_gain = 1000*abs(v(vcore))
+  echo "vth_per_volt_{$name}_mv = $&vth_gain"
+  echo "vcore_per_volt_{$name}_mv = $&vcore_gain"
+  alter vsupply acmag = 0
+
   * ---------------------------------------------------------------------------
   * VREF against ln I_B, both bias currents stepped by 1 %
   * ---------------------------------------------------------------------------
-  set vcore_nominal = $&v(vcore)
   alterparam bias_scale = 1.01
   reset
   op

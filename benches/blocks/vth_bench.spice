@@ -12,7 +12,7 @@
 * Supply, µT² bias stand-ins and trim pins
 * ----------------------------------------------------------------------------
 .param code=16 bias_scale=1
-Vsupply  vdd      0        dc {vdd}
+Vsupply  vdd      0        dc {vdd} ac 0
 Bib_vth  vdd      ib_vth   I = bias_scale*200n*sqrt((temper+273.15)/300.15)
 Bib_adda vdd      ib_adda  I = bias_scale*200n*sqrt((temper+273.15)/300.15)
 Vtrim0   pin0     0        dc {vdd*(floor(code/1)  - 2*floor(code/2))}
@@ -33,8 +33,8 @@ Rtrim4   pin4     trim4    1k
 * mir_g are top-level nodes of the testbench.
 Vmeas    vdd      vdd_vth  dc 0
 Xvth     vdd_vth  0  ib_vth  vth                                  suivet_vth
-Xadda    vdd      0  ib_adda vth vcore vcore mir_g mir_d           suivet_adda
-Xtrim    vdd      0  mir_g mir_d trim0 trim1 trim2 trim3 trim4     suivet_trim
+Xadda    vdd      0  ib_adda vth vcore vcore mir_g mir_d cas       suivet_adda
+Xtrim    vdd      0  mir_g mir_d cas trim0 trim1 trim2 trim3 trim4 suivet_trim
 Cload    vcore    0  50f
 
 * ----------------------------------------------------------------------------

@@ -18,9 +18,9 @@ vout     out    0       dc 0.75
 
 vtrim    trim_d 0       dc 0.75
 
-xamp   vdd 0 ib vth fb out mir_g mir_d                     suivet_adda
+xamp   vdd 0 ib vth fb out mir_g mir_d cas                 suivet_adda
 xpins  trim0 trim1 trim2 trim3 trim4                       suivet_trim_pins code={code}
-xtrim  vdd 0 mir_g trim_d trim0 trim1 trim2 trim3 trim4    suivet_trim
+xtrim  vdd 0 mir_g trim_d cas trim0 trim1 trim2 trim3 trim4 suivet_trim
 
 .save v(fb) v(vth) i(vdrain) i(vtrim) v(xamp.cs) @m.xamp.xmf.msky130_fd_pr__nfet_01v8_lvt[id]
 .options reltol=1e-6
