@@ -25,14 +25,17 @@ xstartup vdd 0 vbn vbp bias_sense vcore run                             suivet_s
 xcore    vdd 0 ib_vth ib_adda trim0 trim1 trim2 trim3 trim4 core_fb vcore  suivet_core
 xbuffer  vdd 0 ib_buf run vcore buffer_inn vref                          suivet_buffer
 
-* live point of the bias source and the released start-up, a guess for the
-* first iterations only
+* live point of the bias source, the released start-up, vth and the two
+* outputs, a guess for the first iterations only; without the guess for vcore, vref and
+* vth the point at code 31 after code 0 at fast, 1.45 V settled with the bias
+* source off and VREF at the supply
 * the start-up's logic nodes can take more Newton iterations than the default 100
 .options itl1=400
 .nodeset v(vbp)={vdd-1.0} v(vbn)=0.95 v(bias_sense)=1.07 v(bias_drive)=1.07
 + v(xstartup.ok)={vdd} v(xstartup.okb)=0 v(xstartup.kickn)={vdd}
 + v(xstartup.fast)=0 v(xstartup.vlow)=0 v(xstartup.tmr)={vdd}
-+ v(xstartup.tdn)=0 v(run)={vdd}
++ v(xstartup.tdn)=0 v(run)={vdd} v(vcore)=0.75 v(vref)=0.75
++ v(xcore.vth)=1.0
 
 * probes
 vpbias    bias_sense  bias_drive  dc 0 ac 0

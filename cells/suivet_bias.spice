@@ -11,37 +11,50 @@
 * W/L on vbp. Their area stops near 800 um2 because every leg loads vbp: with
 * 1600 um2 legs vbp lags the supply ramp, I_B overshoots to about 2 uA at the
 * fast corner and VREF rises above its final value during the ramp.
-XMP1    loop_drive vbp        vdd     vdd sky130_fd_pr__pfet_01v8     W=56    L=14     nf=1 ad=16.24  as=16.24  pd=112.58 ps=112.58 $ 784 um2, its flicker noise sets that of I_B
-XMP2    vbn        vbp        vdd     vdd sky130_fd_pr__pfet_01v8     W=56    L=14     nf=1 ad=16.24  as=16.24  pd=112.58 ps=112.58 $ 784 um2, matched to XMP1
-XMP3    vbp        vbp        vdd     vdd sky130_fd_pr__pfet_01v8     W=16    L=4      nf=1 ad=4.64   as=4.64   pd=32.58  ps=32.58  $ 64 um2 only, keeps the vbp pole high
-XMP4    ib_vth     vbp        vdd     vdd sky130_fd_pr__pfet_01v8     W=56    L=14     nf=1 ad=16.24  as=16.24  pd=112.58 ps=112.58 $ 784 um2, its noise reaches VREF through ln I_B
-XMP5    ib_adda    vbp        vdd     vdd sky130_fd_pr__pfet_01v8     W=40    L=10     nf=1 ad=11.6   as=11.6   pd=80.58  ps=80.58  $ 400 um2, the amplifier feed adds little noise
-XMP6    ib_buf     vbp        vdd     vdd sky130_fd_pr__pfet_01v8     W=40    L=10     nf=1 ad=11.6   as=11.6   pd=80.58  ps=80.58  $ 400 um2, the follower feed adds little noise
+*
+* Every device but the diode XMP3 is a self-cascode: a short, wide lower half
+* on vbp holds the drain of the upper half at a fixed VSD, so neither vdd nor
+* the drain node moves its current. The five lower halves must stay alike,
+* because the core then takes out its own small residue in the legs. A lower
+* half of another size left up to 0.5 %/V of supply error in them.
+XMP1    mid_drive  vbp        vdd       vdd sky130_fd_pr__pfet_01v8   W=56    L=14     nf=1 ad=16.24  as=16.24  pd=112.58 ps=112.58 $ 784 um2, its flicker noise sets that of I_B
+XMC1    loop_drive vbp        mid_drive vdd sky130_fd_pr__pfet_01v8   W=8     L=0.2    nf=1 ad=2.32   as=2.32   pd=16.58  ps=16.58  $ lower half, holds XMP1 at 0.22 to 0.34 V
+XMP2    mid_vbn    vbp        vdd       vdd sky130_fd_pr__pfet_01v8   W=56    L=14     nf=1 ad=16.24  as=16.24  pd=112.58 ps=112.58 $ 784 um2, matched to XMP1
+XMC2    vbn        vbp        mid_vbn   vdd sky130_fd_pr__pfet_01v8   W=8     L=0.2    nf=1 ad=2.32   as=2.32   pd=16.58  ps=16.58  $ as XMC1, so the core ratio stays 1
+XMP3    vbp        vbp        vdd       vdd sky130_fd_pr__pfet_01v8   W=16    L=4      nf=1 ad=4.64   as=4.64   pd=32.58  ps=32.58  $ 64 um2 only, keeps the vbp pole high
+XMP4    mid_vth    vbp        vdd       vdd sky130_fd_pr__pfet_01v8   W=56    L=14     nf=1 ad=16.24  as=16.24  pd=112.58 ps=112.58 $ 784 um2, its noise reaches VREF through ln I_B
+XMC4    ib_vth     vbp        mid_vth   vdd sky130_fd_pr__pfet_01v8   W=8     L=0.2    nf=1 ad=2.32   as=2.32   pd=16.58  ps=16.58  $ as XMC1
+XMP5    mid_adda   vbp        vdd       vdd sky130_fd_pr__pfet_01v8   W=40    L=10     nf=1 ad=11.6   as=11.6   pd=80.58  ps=80.58  $ 400 um2, the amplifier feed adds little noise
+XMC5    ib_adda    vbp        mid_adda  vdd sky130_fd_pr__pfet_01v8   W=8     L=0.2    nf=1 ad=2.32   as=2.32   pd=16.58  ps=16.58  $ as XMC1
+XMP6    mid_buf    vbp        vdd       vdd sky130_fd_pr__pfet_01v8   W=40    L=10     nf=1 ad=11.6   as=11.6   pd=80.58  ps=80.58  $ 400 um2, the follower feed adds little noise
+XMC6    ib_buf     vbp        mid_buf   vdd sky130_fd_pr__pfet_01v8   W=8     L=0.2    nf=1 ad=2.32   as=2.32   pd=16.58  ps=16.58  $ as XMC1
 
 * ----------------------------------------------------------------------------
 * Core, weak-inversion pair of ratio 32 and triode self-cascode
 * ----------------------------------------------------------------------------
 * Matched XMN3 and XMN2 hold the sources of the pair equal, so the triode
 * stack carries the difference of the pair's gate-source voltages (about
-* 120 mV). The inversion level of XMN3 and XMN2 (IC about 1) sets the
-* temperature law of I_B: W/L 0.3 gives about T^0.5. XMN3, XMN2 and XMW1 keep
-* their size. The start-up copies XMN3 and XMW1 at a quarter scale, and larger
-* gates on vbn cost the bias loop more margin than their noise is worth.
-XMN3    loop_drive vbn        left    vss sky130_fd_pr__nfet_01v8     W=6     L=20     nf=1 ad=1.74   as=1.74   pd=12.58  ps=12.58  $ 120 um2 for flicker, IC about 1 sets I_B near T^0.5 (T^0.46 at tt)
+* 120 mV). The inversion level and width of XMN3 and XMN2 set the temperature
+* law of I_B. With the self-cascoded mirror, W/L 0.3 at W 6 gave T^0.63,
+* since the old legs' drain voltages no longer take part, and W 4 brings it
+* back to T^0.47. The start-up copies XMN3 and XMW1 at fixed sizes, and
+* larger gates on vbn cost the bias loop more margin than their noise is
+* worth.
+XMN3    loop_drive vbn        left    vss sky130_fd_pr__nfet_01v8     W=4     L=20     nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 80 um2, IC 1.2 to 1.4, W 4 for the temperature law of I_B
 XMW1    left       left       vss     vss sky130_fd_pr__nfet_01v8_lvt W=40    L=2      nf=1 ad=11.6   as=11.6   pd=80.58  ps=80.58  $ IC about 0.05, weak inversion for nU_T ln N
-XMN2    vbn        vbn        right   vss sky130_fd_pr__nfet_01v8     W=6     L=20     nf=1 ad=1.74   as=1.74   pd=12.58  ps=12.58  $ 120 um2, matched to XMN3
+XMN2    vbn        vbn        right   vss sky130_fd_pr__nfet_01v8     W=4     L=20     nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 80 um2, matched to XMN3
 
 * Triode device as two parallel strings of four, for four times the area of
 * one string of two at the same W/L, since its flicker noise adds directly
 * to the voltage it carries.
-XMNR1a  right      vbn        tr1a    vss sky130_fd_pr__nfet_01v8     W=2     L=15.9   nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ W/L 2/31.8 in all, sets I_B at 200 nA
-XMNR1b  tr1a       vbn        tr1b    vss sky130_fd_pr__nfet_01v8     W=2     L=15.9   nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ 254 um2 in all, for flicker
-XMNR1c  tr1b       vbn        tr1c    vss sky130_fd_pr__nfet_01v8     W=2     L=15.9   nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ no model above L 20, so strings
-XMNR1d  tr1c       vbn        ptat    vss sky130_fd_pr__nfet_01v8     W=2     L=15.9   nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ one of four in series, L 15.9 sets I_B at tt
-XMNR2a  right      vbn        tr2a    vss sky130_fd_pr__nfet_01v8     W=2     L=15.9   nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ second string of four, doubles the area for flicker
-XMNR2b  tr2a       vbn        tr2b    vss sky130_fd_pr__nfet_01v8     W=2     L=15.9   nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ one of four in series, as the first string
-XMNR2c  tr2b       vbn        tr2c    vss sky130_fd_pr__nfet_01v8     W=2     L=15.9   nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ one of four in series, as the first string
-XMNR2d  tr2c       vbn        ptat    vss sky130_fd_pr__nfet_01v8     W=2     L=15.9   nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ one of four in series, as the first string
+XMNR1a  right      vbn        tr1a    vss sky130_fd_pr__nfet_01v8     W=1.9   L=18.24  nf=1 ad=0.551  as=0.551  pd=4.38   ps=4.38   $ W/L 1.9/36.5 in all, sets I_B at 200 nA
+XMNR1b  tr1a       vbn        tr1b    vss sky130_fd_pr__nfet_01v8     W=1.9   L=18.24  nf=1 ad=0.551  as=0.551  pd=4.38   ps=4.38   $ 277 um2 in all, for flicker
+XMNR1c  tr1b       vbn        tr1c    vss sky130_fd_pr__nfet_01v8     W=1.9   L=18.24  nf=1 ad=0.551  as=0.551  pd=4.38   ps=4.38   $ no model above L 20, so strings
+XMNR1d  tr1c       vbn        ptat    vss sky130_fd_pr__nfet_01v8     W=1.9   L=18.24  nf=1 ad=0.551  as=0.551  pd=4.38   ps=4.38   $ W 1.9 and L 18.24 set I_B at 173, 200 and 230 nA at slow, tt and fast
+XMNR2a  right      vbn        tr2a    vss sky130_fd_pr__nfet_01v8     W=1.9   L=18.24  nf=1 ad=0.551  as=0.551  pd=4.38   ps=4.38   $ second string of four, doubles the area for flicker
+XMNR2b  tr2a       vbn        tr2b    vss sky130_fd_pr__nfet_01v8     W=1.9   L=18.24  nf=1 ad=0.551  as=0.551  pd=4.38   ps=4.38   $ one of four in series, as the first string
+XMNR2c  tr2b       vbn        tr2c    vss sky130_fd_pr__nfet_01v8     W=1.9   L=18.24  nf=1 ad=0.551  as=0.551  pd=4.38   ps=4.38   $ one of four in series, as the first string
+XMNR2d  tr2c       vbn        ptat    vss sky130_fd_pr__nfet_01v8     W=1.9   L=18.24  nf=1 ad=0.551  as=0.551  pd=4.38   ps=4.38   $ one of four in series, as the first string
 
 * Pair, ratio 32
 XMW2_1  ptat       ptat       vss     vss sky130_fd_pr__nfet_01v8_lvt W=40    L=2      nf=1 ad=11.6   as=11.6   pd=80.58  ps=80.58  $ one of 32 units, ratio N of the pair
@@ -92,11 +105,13 @@ XMN0c   clamp_b    loop_sense vss     vss sky130_fd_pr__nfet_01v8     W=0.5   L=
 * ----------------------------------------------------------------------------
 * The capacitance sits on the clamp gate, the high-impedance node of the loop.
 * On vbp, a diode node, it would lower the second pole and make the loop
-* unstable. About a third of it is a MIM capacitor to vdd, so the clamp gate
-* is lifted with the supply ramp and the start-up does not have to charge all
-* of it from the small core current.
-XCC     vss        loop_sense vss     vss sky130_fd_pr__nfet_01v8     W=17    L=17     nf=1 ad=4.93   as=4.93   pd=34.58  ps=34.58  $ MOS capacitor, about 2.5 pF, inverted
-XCV     loop_sense vdd                    sky130_fd_pr__cap_mim_m3_1  W=25    L=25                                                         $ 1.3 pF to vdd, lifts the clamp gate with the supply ramp
+* unstable. None of it returns to vdd, because a capacitor there lifted the
+* clamp gate with every supply swing and set I_B's supply error from 1 kHz to
+* 100 kHz. The MIM part returns to vbn instead: vbn rises by about 1 V when the
+* start-up kicks the source, which lifts the clamp gate most of the way, and
+* vbn holds still once the source runs.
+XCC     vss        loop_sense vss     vss sky130_fd_pr__nfet_01v8     W=16    L=16     nf=1 ad=4.64   as=4.64   pd=32.58  ps=32.58  $ MOS capacitor, about 1.9 pF, inverted
+XCV     loop_sense vbn                    sky130_fd_pr__cap_mim_m3_1  W=25    L=25                                                         $ 1.3 pF to vbn, a third of the clamp gate's lift
 
 * ----------------------------------------------------------------------------
 * Estimated wire loads

@@ -25,12 +25,45 @@ XMNS14 out    ib     vss    vss    sky130_fd_pr__nfet_01v8     W=2        L=2   
 XMNS15 out    ib     vss    vss    sky130_fd_pr__nfet_01v8     W=2        L=2        nf=1       ad=0.58    as=0.58    pd=4.58    ps=4.58    $ as XMNS1, own mismatch draw
 
 * Input pair
-XMI1   vo1    inp    tail   vss    sky130_fd_pr__nfet_01v8_lvt W=7.2      L=14       nf=1       ad=2.088   as=2.088   pd=14.98   ps=14.98   $ 100 um2 for flicker and offset, gm/Id 18 to 24 /V
-XMI2   mirror inn    tail   vss    sky130_fd_pr__nfet_01v8_lvt W=7.2      L=14       nf=1       ad=2.088   as=2.088   pd=14.98   ps=14.98   $ 100 um2 for flicker and offset, gm/Id 18 to 24 /V
+XMI1   c1     inp    tail   vss    sky130_fd_pr__nfet_01v8_lvt W=7.2      L=14       nf=1       ad=2.088   as=2.088   pd=14.98   ps=14.98   $ 100 um2 for flicker and offset, gm/Id 18 to 24 /V
+XMI2   c2     inn    tail   vss    sky130_fd_pr__nfet_01v8_lvt W=7.2      L=14       nf=1       ad=2.088   as=2.088   pd=14.98   ps=14.98   $ 100 um2 for flicker and offset, gm/Id 18 to 24 /V
+
+* Cascodes
+XMC1   vo1    cg     c1     vss    sky130_fd_pr__nfet_01v8_lvt W=8        L=1        nf=1       ad=2.32    as=2.32    pd=16.58   ps=16.58   $ lvt, VDSsat 39 to 57 mV; VDS 0.16 to 0.64 V at code 16, at least 66 mV over VDSsat with inp up to 0.84 V at slow
+XMC2   mirror cg     c2     vss    sky130_fd_pr__nfet_01v8_lvt W=8        L=1        nf=1       ad=2.32    as=2.32    pd=16.58   ps=16.58   $ as XMC1, holds XMI2 at the drain voltage of XMI1
+
+* Cascode gate
+* cg sits a diode drop above a copy of the tail made from inp alone, so the
+* pair's drains follow the input and do not move with out. XCG ties cg to
+* inp above a few kHz: it carries cg along when vcore rises after release
+* and keeps the cascodes' own capacitance from pulling on it.
+XMNR1  rtail  ib     rs1    vss    sky130_fd_pr__nfet_01v8     W=2        L=16       nf=1       ad=0.58    as=0.58    pd=4.58    ps=4.58    $ 2-stack of L 16, 21 to 22 nA, half through XMRI and half through XMD
+XMNR2  rs1    ib     vss    vss    sky130_fd_pr__nfet_01v8     W=2        L=16       nf=1       ad=0.58    as=0.58    pd=4.58    ps=4.58    $ as XMNR1
+XMRI   pb     inp    rtail  vss    sky130_fd_pr__nfet_01v8_lvt W=1        L=14       nf=1       ad=0.29    as=0.29    pd=2.58    ps=2.58    $ lvt as the pair, 11 nA, its source rtail sits where the pair's tail would with out at inp
+XMPB   pb     pb     vdd    vdd    sky130_fd_pr__pfet_01v8     W=2        L=2        nf=1       ad=0.58    as=0.58    pd=4.58    ps=4.58    $ diode of the replica feed, 11 nA
+XMPR   cg     pb     vdd    vdd    sky130_fd_pr__pfet_01v8     W=2        L=2        nf=1       ad=0.58    as=0.58    pd=4.58    ps=4.58    $ copy of XMPB into XMD, VSD 0.72 to 1.10 V
+XMD    cg     cg     rtail  vss    sky130_fd_pr__nfet_01v8     W=1        L=20       nf=1       ad=0.29    as=0.29    pd=2.58    ps=2.58    $ W/L 1/20, VGS 0.56 to 0.65 V at 11 nA lifts cg over rtail by a cascode's VGS and the pair's VDSsat
+XCG    cg     inp                  sky130_fd_pr__cap_mim_m3_1  W=15.71    L=15.71                                                           $ about 0.5 pF
 
 * Mirror load
-XMP1   mirror mirror vdd    vdd    sky130_fd_pr__pfet_01v8     W=10       L=2.5      nf=1       ad=2.9     as=2.9     pd=20.58   ps=20.58   $ weak inversion, 39 to 57 nA/sq
-XMP2   vo1    mirror vdd    vdd    sky130_fd_pr__pfet_01v8     W=10       L=2.5      nf=1       ad=2.9     as=2.9     pd=20.58   ps=20.58   $ weak inversion, 39 to 57 nA/sq, matched to XMP1
+XMP1   mirror mirror vdd    vdd    sky130_fd_pr__pfet_01v8     W=11       L=2.75      nf=1       ad=3.19    as=3.19    pd=22.58   ps=22.58   $ weak inversion, 39 to 57 nA/sq
+XMP2   vo1    mirror vdd    vdd    sky130_fd_pr__pfet_01v8     W=11       L=2.75      nf=1       ad=3.19    as=3.19    pd=22.58   ps=22.58   $ weak inversion, 39 to 57 nA/sq, matched to XMP1
+
+* Cascode keep-alive
+* Matched bleeds on both cascode sources keep XMC1, XMC2 and XMP1 conducting
+* while XMI2 is off during a large rise of out, so the mirror is live when out
+* reaches inp and XMP2 can stop XMPO. Without bleeds VREF rose 14 to 29 %
+* above its final value at release; with them on the mirror node and vo1 the
+* floating c2 was pumped to 3.5 V by the rising out at fast, code 31, and VREF
+* rang from +10.9 % to -13 % after release (design notes, supply rejection).
+XMKM1  c2     ib     km1    vss    sky130_fd_pr__nfet_01v8     W=2        L=16       nf=1       ad=0.58    as=0.58    pd=4.58    ps=4.58    $ 4-stack of L 16, 11 nA, keeps XMC2 and XMP1 conducting
+XMKM2  km1    ib     km2    vss    sky130_fd_pr__nfet_01v8     W=2        L=16       nf=1       ad=0.58    as=0.58    pd=4.58    ps=4.58    $ as XMKM1
+XMKM3  km2    ib     km3    vss    sky130_fd_pr__nfet_01v8     W=2        L=16       nf=1       ad=0.58    as=0.58    pd=4.58    ps=4.58    $ as XMKM1
+XMKM4  km3    ib     vss    vss    sky130_fd_pr__nfet_01v8     W=2        L=16       nf=1       ad=0.58    as=0.58    pd=4.58    ps=4.58    $ as XMKM1
+XMKO1  c1     ib     ko1    vss    sky130_fd_pr__nfet_01v8     W=2        L=16       nf=1       ad=0.58    as=0.58    pd=4.58    ps=4.58    $ as XMKM1, matched
+XMKO2  ko1    ib     ko2    vss    sky130_fd_pr__nfet_01v8     W=2        L=16       nf=1       ad=0.58    as=0.58    pd=4.58    ps=4.58    $ as XMKO1
+XMKO3  ko2    ib     ko3    vss    sky130_fd_pr__nfet_01v8     W=2        L=16       nf=1       ad=0.58    as=0.58    pd=4.58    ps=4.58    $ as XMKO1
+XMKO4  ko3    ib     vss    vss    sky130_fd_pr__nfet_01v8     W=2        L=16       nf=1       ad=0.58    as=0.58    pd=4.58    ps=4.58    $ as XMKO1
 
 * Output stage
 XMPO   out    vo1    vdd    vdd    sky130_fd_pr__pfet_01v8     W=64       L=1        nf=1       ad=18.56   as=18.56   pd=128.6   ps=128.6   $ weak inversion at the load's density, so vo1 sits on the mirror node
@@ -38,28 +71,22 @@ XMPO   out    vo1    vdd    vdd    sky130_fd_pr__pfet_01v8     W=64       L=1   
 * Hold while run is low
 XMH    vo1    run    vdd    vdd    sky130_fd_pr__pfet_01v8     W=2        L=0.5      nf=1       ad=0.58    as=0.58    pd=4.58    ps=4.58    $ holds vo1 at vdd against the tail early in the ramp, below 0.01 pA off
 
-* Replica bias of the zero resistor
-* XMRD carries a fixed fraction of the bias with its source on out, so XMZ,
-* which shares its gate-source voltage, stays at 3.3 to 4.4/gm2 over the
-* corners and down to 1.45 V instead of following vdd.
-XMNR1  pb     ib     rs1    vss    sky130_fd_pr__nfet_01v8     W=2        L=2        nf=1       ad=0.58    as=0.58    pd=4.58    ps=4.58    $ 4-stack of the unit, 44 to 63 nA
-XMNR2  rs1    ib     rs2    vss    sky130_fd_pr__nfet_01v8     W=2        L=2        nf=1       ad=0.58    as=0.58    pd=4.58    ps=4.58    $ as XMNR1
-XMNR3  rs2    ib     rs3    vss    sky130_fd_pr__nfet_01v8     W=2        L=2        nf=1       ad=0.58    as=0.58    pd=4.58    ps=4.58    $ as XMNR1
-XMNR4  rs3    ib     vss    vss    sky130_fd_pr__nfet_01v8     W=2        L=2        nf=1       ad=0.58    as=0.58    pd=4.58    ps=4.58    $ as XMNR1
-XMPB   pb     pb     vdd    vdd    sky130_fd_pr__pfet_01v8     W=2        L=2        nf=1       ad=0.58    as=0.58    pd=4.58    ps=4.58    $ diode of the replica feed
-XMPR   zg     pb     vdd    vdd    sky130_fd_pr__pfet_01v8     W=2        L=2        nf=1       ad=0.58    as=0.58    pd=4.58    ps=4.58    $ copy of XMPB, VSD 0.23 V at slow with inp at 0.84 V
-XMRD   zg     zg     out    vss    sky130_fd_pr__nfet_01v8_lvt W=4        L=1        nf=1       ad=1.16    as=1.16    pd=8.58    ps=8.58    $ 11 to 16 nA/sq, VGS 0.39 to 0.55 V keeps XMPR out of triode
-
-XMOFF  vo1    run    vdd    vdd    sky130_fd_pr__pfet_01v8     W=0.42     L=0.5      nf=1       ad=0.1218  as=0.1218  pd=1.42    ps=1.42         $ holds the output device off while run is low
-
-* Miller compensation
-* XMK1-2 keep the capacitor's lower plate on out while run is high and the
-* bias is absent, so the charge it would gather cannot pull vo1 down once
-* XMZ turns on. They add at most 12 % to the conductance of XMZ.
-XCC    vo1    zero                 sky130_fd_pr__cap_mim_m3_1  W=29.85    L=29.85                                                      $ 1.8 pF, unity gain at 280 to 380 kHz for gm1 of 3.7 to 4.2 uS
-XMZ    zero   zg     out    vss    sky130_fd_pr__nfet_01v8_lvt W=40       L=1        nf=1       ad=11.6    as=11.6    pd=80.58   ps=80.58   $ 10 times XMRD, 62 to 75 kohm
-XMK1   zero   run    rk     vss    sky130_fd_pr__nfet_01v8_lvt W=0.5      L=20       nf=1       ad=0.145   as=0.145   pd=1.58    ps=1.58    $ long and narrow, a shunt of 0.3 to 12 % across XMZ
-XMK2   rk     run    out    vss    sky130_fd_pr__nfet_01v8_lvt W=0.5      L=20       nf=1       ad=0.145   as=0.145   pd=1.58    ps=1.58    $ as XMK1
+* Compensation
+* XCC returns the output's current to c1, the cascode's low-impedance source,
+* rather than to vo1, so vo1 is held by the mirror and by XMPO's own gate
+* capacitance to vdd: it follows vdd above the loop's dominant pole and XMPO
+* keeps its current when the supply moves. With Miller compensation on vo1
+* VREF followed vdd at -11.3 dB at 100 kHz, with XCC on c1 at -27 dB. The
+* series XMRZ and XCD from vo1 to vdd damp the inner loop through XCC and
+* XMC1. XCM, a tenth of XCC straight onto vo1, gives vo1 a pull-up while out
+* rises and XMI2 is still off: without it VREF overshot 8.4 to 11 % after
+* release at fast, codes 16 and 31; with it 3.8 to 4.3 % in the power-up
+* bench at the three corners, and the supply gain at 100 kHz rises from -33
+* to -27 dB.
+XCC    c1     out                  sky130_fd_pr__cap_mim_m3_1  W=29.85    L=29.85                                                           $ about 1.8 pF, dominant pole; the loop's margin is 70 to 73 degrees at 6 pF in the block testbench
+XCM    vo1    out                  sky130_fd_pr__cap_mim_m3_1  W=10       L=10                                                              $ about 0.2 pF, a small direct Miller path that pulls vo1 up while out slews
+XMRZ   vo1    vdd    rdn    vss    sky130_fd_pr__nfet_01v8_lvt W=0.42     L=5        nf=1       ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ triode on vdd, 101 to 217 kohm over the corners
+XCD    rdn    vdd                  sky130_fd_pr__cap_mim_m3_1  W=31.41    L=31.41                                                           $ about 2 pF, with XMRZ a damping zero for the inner loop
 
 * Estimated wire loads
 Cw_ib   ib    vss  5f

@@ -8,7 +8,7 @@
 * Current sense
 * ----------------------------------------------------------------------------
 XSP   sense   vbp     vdd     vdd  sky130_fd_pr__pfet_01v8     W=5     L=10   nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58              $ 0.15 to 0.17 of I_B, half the 62 to 70 nA static current
-XSN   sense   vbn     replica vss  sky130_fd_pr__nfet_01v8     W=1.5   L=20   nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58              $ a quarter of XMN3 drawn, 0.21 to 0.23 of its current
+XSN   sense   vbn     replica vss  sky130_fd_pr__nfet_01v8     W=1     L=20   nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58                 $ a quarter of XMN3 drawn, 0.16 to 0.18 of its current
 XSW   replica replica vss     vss  sky130_fd_pr__nfet_01v8_lvt W=10    L=2    nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58                $ a quarter of XMW1
 XSD   sense   vbn     vbp     vdd  sky130_fd_pr__pfet_01v8     W=0.5   L=20   nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58              $ long, conducts only near zero current
 

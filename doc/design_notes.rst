@@ -1173,28 +1173,38 @@ The groups are placed as listed below.
      - Devices
      - Arrangement
    * - Trim mirror
-     - 55 pfet_01v8 units W 1.5 L 15 (16 reference, 8 fixed, 1, 2, 4, 8
+     - 51 pfet_01v8 units W 1.5 L 15 (16 reference, 4 fixed, 1, 2, 4, 8
        and 16 switched)
-     - 5 × 11 units, every set point-symmetric about the bit 0 unit at the
-       centre, inside a ring of 36 dummies with gates on vdd
+     - 5 × 11 places, every set point-symmetric about the bit 0 unit at the
+       centre, four places and a ring of 36 dummies with gates on vdd
    * - Amplifier bias
      - 13 nfet_01v8 units W 5 L 10 (4 diode, 7 tail, 2 mirror reference)
      - one row, symmetric about a tail unit at the centre, a dummy at each end
    * - Asymmetric pair
-     - XMF as two halves of W 40 L 0.5, XMA (W 1.5 L 20) between them
-     - common centroid about cs, a dummy at each end
+     - XMF as two halves of W 40 L 0.5, XMA (W 1.5 L 20) between them,
+       the cascode XMFC
+     - common centroid about cs, a dummy at each end, XMFC outside the
+       dummies
    * - Second stage
      - 12 load units, XMC, the Miller capacitor as two MIM halves
      - two rows of six loads and XMC above the pair, the capacitors apart
        with both plates brought out on metal 4 and no metal 3 under them
    * - Trim logic
-     - 5 inverters, XMSF, XMS0 to XMS4 and XMSD
+     - 5 inverters, XMSF, XMS0 to XMS4, XMSD and the cas diode stack
+       (XMCP1, XMCP2)
      - a strip at the left edge, next to the spine field
+   * - Reference cascodes
+     - XMRC1, XMRC2 and the cas sink XMCN
+     - one row beside the logic strip, the sink between the cascodes
    * - Extractor
      - the upper and lower stacks (XMU1 to XMU4, XML1 to XML4), the input
-       units XMN1 to XMN3, the feeds XMP1 to XMP4
+       units XMN1 to XMN3 and their cascodes XMNC1 to XMNC3, the vcp sink
+       XMNB, the feeds XMP1 to XMP4, their cascodes XMQ1 to XMQ4 and the
+       vcp stack XMPB1, XMPB2
      - the stacks interleaved as ULLU over LUUL, the input units in a row
-       of their own, the feeds in the order mid, pb, vth, mid
+       of their own and their cascodes in the next in the same order, the
+       feeds in the order mid, pb, vth, mid with each cascode above its
+       feed
 
 The layout passes DRC (the kit's KLayout deck and Magic's full rules) and LVS
 in `signoff run signoff/suivet_core.toml --only drc,lvs`, which gives an area
@@ -1517,3 +1527,191 @@ at 100 Hz fell by 0.8 to 1.0 dB, since the stiffer leg removes part of the
 cancellation between the extractor's and the amplifier's supply paths. The
 bias row of the core now holds 21 units and the core measures 295 um ×
 224 um.
+
+12. Supply rejection
+====================
+
+At commit 0abbb5b the reference rejected the supply by 32.6 to 33.1 dB at
+100 Hz over the corners (`signoff run signoff/suivet.toml`, core extracted),
+regulated the line at +17.1 mV/V, and rejected only 9.5 dB at 20 kHz. Each
+supply path was traced to its device and cut there. The figures below are
+from the schematic with estimated wire loads, at code 16 and 100 Hz unless
+said, and name their run.
+
+12.1 Extractor
+--------------
+
+At tt the extractor's output moved 36.5 mV/V, and 2.3 mV/V with its input
+mirror (XMN3) and PMOS feeds (XMP2 to XMP4) replaced by ideal mirrors. Each
+input unit now has an nfet_01v8_lvt cascode (XMNC1 to XMNC3, W 20 L 1) with
+its gate on ib, and each feed, the diode side's included, a pfet_01v8
+cascode (XMQ1 to XMQ4, W 40 L 1) on vcp. vcp comes from a quarter-unit sink
+(XMNB, 21 to 28 nA) into a stack of two pfet_01v8 W 0.5 L 20, whose VSG
+exceeds the cascodes' by the feeds' VSD. The extractor's testbench
+(`make blocks`, benches/blocks/vth.sp, with ideal bias currents) gives the
+figures below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - vth per volt of supply, mV/V
+     - 0.56
+     - 0.65
+     - 0.50
+   * - feed margin over VDSsat + 50 mV, V
+     - 0.16
+     - 0.11
+     - 0.20
+   * - input unit margin over VDSsat + 50 mV, V
+     - 0.050
+     - 0.043
+     - 0.059
+
+The cascodes lowered the extractor's temperature slope by about 65 uV/K, so
+the fixed section of the trim mirror went from eight units to four
+(XMSF W 4) to keep the trimmed code near mid-scale.
+
+12.2 Amplifier
+--------------
+
+The amplifier's own path was measured with vth from an ideal source at its
+operating value, 200 nA of ideal bias and 50 fF on vcore, on suivet_adda and
+suivet_trim as they now stand and on test copies with one cut taken back.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 10 10 10
+
+   * - Path
+     - Cut
+     - tt
+     - slow
+     - fast
+   * - none cut, vcore per volt
+     -
+     - 14.5
+     - 14.5
+     - 15.4
+   * - fb device XMF (L 0.5) with its drain on vdd
+     - lvt cascode XMFC, gate on vth
+     - 10.0
+     - 9.8
+     - 10.4
+   * - reference leg XMR with its drains on mir_g
+     - lvt cascodes XMRC1 and XMRC2, gate on ib
+     - 4.9
+     - 5.1
+     - 4.6
+   * - mirror switches with their gates on vss
+     - gates and inverter sources on cas, a bias 0.7 to 0.8 V below vdd
+     - 0.33
+     - 0.33
+     - 1.04
+   * - every path cut, vcore per volt
+     -
+     - 0.31
+     - 0.33
+     - 0.30
+
+Each row but the first and last gives vcore per volt (mV/V) with that one
+cut taken back. The fb device's DIBL was the main path: its drain sat on vdd,
+so the supply moved the pair's balance directly. What remains (the tail, the
+second stage and its load) is 0.3 mV/V. With the extractor in place the
+block testbench gives 0.24, 0.32 and 0.20 mV/V at vcore.
+
+12.3 Bias source
+----------------
+
+Above 100 Hz the bias source set the rejection. The whole reference at tt
+(schematic, 1 Hz to 10 MHz with AC on the supply) gave vcore −53.4 dB at
+100 Hz, −34.6 dB at 1 kHz and −14.5 dB at 10 kHz, with vth peaking at −7.9 dB
+near 20 kHz. Two causes were found. The bias legs' currents moved with their
+own drain voltages, and a third of the loop's compensation (XCV) returned to
+vdd, so every supply swing lifted the clamp gate. The legs are now
+self-cascodes (a lower half W 8 L 0.2 under each leg, all five alike), and
+XCV returns to vbn. With the legs' drains no longer in the loop, I_B followed
+T^0.63 with XMN3 and XMN2 at W 6, and W 4 brings it back to T^0.47; the
+triode strings went to W 1.9 L 18.24 to hold I_B at 173, 200 and 230 nA at
+slow, tt and fast. The same run then gives vcore −72.5, −71.0 and −40.0 dB
+at 100 Hz, 1 kHz and 10 kHz.
+
+The start-up's replica XSN stayed a quarter of XMN3, so it went from W 1.5
+to W 1.
+
+12.4 Follower
+-------------
+
+With the core fixed, VREF followed the supply at −11.3 dB at 100 kHz while
+vcore stayed at −36.8 dB (tt). The Miller capacitor held the output device's
+gate to out, so its VSG took the whole supply swing above the loop's
+bandwidth. The follower now has cascodes on its input pair (XMC1, XMC2) and
+returns the compensation current to the cascode's source c1, so the gate vo1
+is held by the mirror load and XMPO's own gate capacitance to vdd. The
+cascode gate cg sits a diode above a replica of the tail made from inp
+alone. The follower's own supply gain (benches/blocks/buffer.sp, ideal input
+and bias) is −26.6 to −28.1 dB at 100 kHz, and was −37 to −43 dB without
+XCM.
+
+The first cut rang at release. At fast, code 31, VREF rose 10.9 % above its
+final value and fell 13 % below it. While out rose and XMI2 was still off,
+c2 floated and the rising out pumped it to 3.5 V, and vo1 had no pull-up but
+the mirror's bleed. The bleeds were moved from the mirror node and vo1 to c2
+and c1, which cut the peak to 8.2 %, and a direct Miller capacitor XCM from
+vo1 to out gives vo1 its pull-up while out slews. Its size was chosen from
+the runs below (whole reference, fast, code 31, power-up, and tt supply gain
+of VREF).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - XCM
+     - VREF peak above final, %
+     - worst VREF per supply to 100 kHz, dB
+   * - none
+     - 8.2
+     - −28.3
+   * - 0.1 pF
+     - 4.1
+     - −27.4
+   * - 0.2 pF
+     - 3.5
+     - −26.9
+   * - 0.3 pF
+     - 3.1
+     - −24.8
+   * - 0.6 pF
+     - 2.4
+     - −20.0
+   * - 1.0 pF
+     - 1.8
+     - −16.0
+
+0.2 pF was kept. XMOFF, which duplicated XMH, and the zero resistor with its
+replica and shunts went with the Miller capacitor.
+
+12.5 Start of the extractor
+---------------------------
+
+With the new bias source vth reached its value about 10 us later, while the
+release timer still let the follower go 35 to 51 us after ok. At tt, code 0,
+VREF peaked 15.9 % above its final value. The feeds' gate pb (1600 um² of
+gate) is slewed by XMN3's 100 nA alone, vcp by 25 nA, and the amplifier's
+mirror gate mir_g by its reference leg. A first fix put three long PMOS diodes,
+gated by vth, from pb, vcp and mir_g to vss, which pulled each node to
+vth + |VTP| while vth was low: vth then settled by 40 us and the overshoot
+fell to 5.6 %. They were taken out, because the stability bench's operating
+point at fast, 1.45 V, code 31 then settled with the bias source off and
+VREF at the supply. With the follower's XCM the overshoot without them is
+within 10 % at every corner (table in section 12.7). The same dead state is
+found without the diodes, after code 0, since at 1.45 V and 85 °C the sense
+device XSD has its source 0.53 V below its well and stays off at zero
+current. The stability and static decks now give .nodeset guesses for vcore,
+vref and vth, which reach the live point. A current detector whose static
+state is defined belongs to the supply supervision and is listed in
+signoff/pending.

@@ -415,10 +415,14 @@ below the supply range. Each finding below was shown by a run.
        extractor's output moves 36.5 mV/V and the amplifier has a supply
        path of its own.
      - serious, beyond the rows
-     - Not built yet: cascodes on the extractor's input mirror and feeds
-       and the amplifier's own path cut at its cause (architecture, section
-       7.1). Listed in signoff/pending.
-     - not yet
+     - Cascodes on the extractor's input mirror and feeds, the fb device
+       and the amplifier's reference leg, the mirror switches on a bias
+       below vdd, self-cascoded bias legs with no capacitor to vdd, and a
+       follower that returns its compensation current to a cascode (design
+       notes, section 12).
+     - rows supply_rejection_100hz, supply_rejection_1khz,
+       supply_rejection_worst and line_regulation; extractor testbench
+       prints vth per volt of supply
    * - 35
      - An extractor with a single-ended VTH output puts its floating
        stage's gate at 1.672 V (nfet_01v8, ss, −20 °C) against 1.62 V, and

@@ -1,8 +1,8 @@
 * ============================================================================
 * bias_bench.spice       Bias source and start-up circuit for bias.sp
 * ============================================================================
-* Included by the header that benches/blocks/bias.sp writes, after the
-* kit's .lib line.
+* Included by the corner header that benches/blocks/bias.sp writes, after
+* the kit's .lib line and the supply parameter vdd.
 
 .include cells/suivet_bias.spice
 .include cells/suivet_startup.spice
@@ -10,7 +10,7 @@
 * ----------------------------------------------------------------------------
 * Supply and device under test
 * ----------------------------------------------------------------------------
-Vsup   supply 0    dc 1.8  pwl(0 0 10u 1.8)
+Vsup   supply 0    dc {vdd}  ac 0  pwl(0 0 10u {vdd})
 Rsup   supply vdd  10
 
 Xbias  vdd 0 vbp vbn drive sense ib_vth ib_adda ib_buf suivet_bias

@@ -1,6 +1,6 @@
 Suivet buffer testbench, unity-gain follower on the VREF load
 * ============================================================================
-* buffer.sp              Follower margin, settling, noise and run hold
+* buffer.sp              Follower margin, supply gain, settling, noise, hold
 * ============================================================================
 * Run from the project root with 'ngspice -b benches/blocks/buffer.sp'. A .lib
 * line cannot expand $PDK_ROOT, so the control block expands it with setcs,
@@ -70,25 +70,24 @@ while case <= 6
     let gm1_us = gm1*1e6
     let gm2_us = gm2*1e6
     let gm_ratio = gm2/gm1
-    * zero resistor of XMZ alone, without the shunt of XMK1-2
-    let rzero = 1/@m.xdut.xmz.msky130_fd_pr__nfet_01v8_lvt[gds]
-    let rzero_gm2 = rzero*gm2
+    let rdamp_kohm = 1e-3/@m.xdut.xmrz.msky130_fd_pr__nfet_01v8_lvt[gds]
     let offset_uv = (v(out) - v(inp))*1e6
     echo "gm1_us_$tag = $&gm1_us"
     echo "gm2_us_$tag = $&gm2_us"
     echo "gm2_over_gm1_$tag = $&gm_ratio"
-    echo "rzero_gm2_$tag = $&rzero_gm2"
+    echo "rdamp_kohm_$tag = $&rdamp_kohm"
     echo "offset_uv_$tag = $&offset_uv"
 
-    * Headroom: pair drains VDSsat + 50 mV, replica source VSD 0.2 V
+    * Headroom: pair drains VDSsat + 50 mV, output cascode VDSsat
     let vdsat1 = @m.xdut.xmi1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
     let vdsat2 = @m.xdut.xmi2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-    let pair_out_margin_mv = (v(xdut.vo1) - v(xdut.tail) - vdsat1 - 0.05)*1e3
-    let pair_mirror_margin_mv = (v(xdut.mirror) - v(xdut.tail) - vdsat2 - 0.05)*1e3
-    let replica_vsd_margin_mv = (v(vdd) - v(xdut.zg) - 0.2)*1e3
+    let vdsatc = @m.xdut.xmc1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+    let pair_out_margin_mv = (v(xdut.c1) - v(xdut.tail) - vdsat1 - 0.05)*1e3
+    let pair_mirror_margin_mv = (v(xdut.c2) - v(xdut.tail) - vdsat2 - 0.05)*1e3
+    let cascode_margin_mv = (v(xdut.vo1) - v(xdut.c1) - vdsatc)*1e3
     echo "pair_out_margin_mv_$tag = $&pair_out_margin_mv"
     echo "pair_mirror_margin_mv_$tag = $&pair_mirror_margin_mv"
-    echo "replica_vsd_margin_mv_$tag = $&replica_vsd_margin_mv"
+    echo "cascode_margin_mv_$tag = $&cascode_margin_mv"
 
     * -------------------------------------------------------------------------
     * Loop gain, voltage then current injection
@@ -127,6 +126,45 @@ while case <= 6
     echo "ugf_hz_$tag = $&ugf_hz"
     echo "pm_deg_$tag = $&pm_deg"
     echo "bw_closed_hz_$tag = $&bw_closed_hz"
+
+    * -------------------------------------------------------------------------
+    * Supply gain, vdd to out, ideal input and bias
+    * -------------------------------------------------------------------------
+    * 1 Hz stands for DC, since the loop's dominant pole lies above 10 Hz. The
+    * sweep's points need not land on 100 kHz, so each worst value also takes
+    * the interpolated point there.
+    alter Vsup acmag = 1
+    ac dec 50 1 10meg
+    alter Vsup acmag = 0
+    let supply_db = vdb(out)
+    let supply_100hz_db = 1
+    let supply_1khz_db = 1
+    let supply_10khz_db = 1
+    let supply_100khz_db = 1
+    let supply_low_db = -1000
+    let supply_high_db = -1000
+    meas ac supply_100hz_db find supply_db at=100
+    meas ac supply_1khz_db find supply_db at=1k
+    meas ac supply_10khz_db find supply_db at=10k
+    meas ac supply_100khz_db find supply_db at=100k
+    meas ac supply_low_db max supply_db from=1 to=100k
+    meas ac supply_high_db max supply_db from=100k to=10meg
+    if supply_low_db lt -999 or supply_high_db lt -999
+      echo "error: supply gain measurements failed at $tag"
+      quit 1
+    end
+    if supply_100khz_db gt supply_low_db
+      let supply_low_db = supply_100khz_db
+    end
+    if supply_100khz_db gt supply_high_db
+      let supply_high_db = supply_100khz_db
+    end
+    echo "supply_gain_100hz_db_$tag = $&supply_100hz_db"
+    echo "supply_gain_1khz_db_$tag = $&supply_1khz_db"
+    echo "supply_gain_10khz_db_$tag = $&supply_10khz_db"
+    echo "supply_gain_100khz_db_$tag = $&supply_100khz_db"
+    echo "supply_gain_worst_to_100khz_db_$tag = $&supply_low_db"
+    echo "supply_gain_worst_100khz_10mhz_db_$tag = $&supply_high_db"
 
     * -------------------------------------------------------------------------
     * Input-referred noise, 0.1 to 10 Hz

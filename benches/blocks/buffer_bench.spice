@@ -17,7 +17,7 @@
 * ============================================================================
 * Supply, bias, run and input
 * ============================================================================
-Vsup    supply  0     dc {vdd} pwl(0 0 {ramp} {vdd})
+Vsup    supply  0     dc {vdd} ac 0 pwl(0 0 {ramp} {vdd})
 Rsup    supply  vdd   10
 * The bias and the input rise from bias_at and input_at on. A negative time
 * holds them at their values from the start. Bib draws from vdd, so

@@ -94,8 +94,8 @@ The cells and their ports follow.
 | suivet_bias | vdd vss vbp vbn loop_drive loop_sense ib_vth ib_adda ib_buf |
 | suivet_startup | vdd vss vbn vbp loop vcore run |
 | suivet_vth | vdd vss ib vth |
-| suivet_adda | vdd vss ib vth fb out mir_g mir_d |
-| suivet_trim | vdd vss g d trim0 trim1 trim2 trim3 trim4 |
+| suivet_adda | vdd vss ib vth fb out mir_g mir_d cas |
+| suivet_trim | vdd vss g d cas trim0 trim1 trim2 trim3 trim4 |
 | suivet_core | vdd vss ib_vth ib_adda trim0 trim1 trim2 trim3 trim4 fb vcore |
 | suivet_buffer | vdd vss ib run inp inn out |
 | suivet | vdd vss trim0 trim1 trim2 trim3 trim4 vref |
