@@ -35,7 +35,8 @@ xbuffer  vdd 0 ib_buf run vcore buffer_inn vref                          suivet_
 + v(xstartup.ok)={vdd} v(xstartup.okb)=0 v(xstartup.kickn)={vdd}
 + v(xstartup.fast)=0 v(xstartup.vlow)=0 v(xstartup.tmr)={vdd}
 + v(xstartup.tdn)=0 v(run)={vdd} v(vcore)=0.75 v(vref)=0.75
-+ v(xcore.vth)=1.0
++ v(xcore.vth)=1.0 v(ib_vth)=0.5 v(ib_adda)=0.5 v(ib_buf)=0.55
++ v(xbias.ptat)=0.2 v(xbias.left)=0.3 v(xbias.right)=0.3
 
 * probes
 vpbias    bias_sense  bias_drive  dc 0 ac 0

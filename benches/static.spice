@@ -20,7 +20,8 @@ xdut  vdd 0 trim0 trim1 trim2 trim3 trim4 vref  suivet
 + v(xdut.xstartup.ok)={vdd} v(xdut.xstartup.okb)=0 v(xdut.xstartup.kickn)={vdd}
 + v(xdut.xstartup.fast)=0 v(xdut.xstartup.vlow)=0 v(xdut.xstartup.tmr)={vdd}
 + v(xdut.xstartup.tdn)=0 v(xdut.run)={vdd} v(xdut.vcore)=0.75 v(vref)=0.75
-+ v(xdut.xcore.vth)=1.0
++ v(xdut.xcore.vth)=1.0 v(xdut.ib_vth)=0.5 v(xdut.ib_adda)=0.5 v(xdut.ib_buf)=0.55
++ v(xdut.xbias.ptat)=0.2 v(xdut.xbias.left)=0.3 v(xdut.xbias.right)=0.3
 
 * load held in the connect phase, 6 pF on vref
 xload  vref pconn pdis 0  suivet_load

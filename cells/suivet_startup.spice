@@ -10,7 +10,7 @@
 XSP   sense   vbp     vdd     vdd  sky130_fd_pr__pfet_01v8     W=5     L=10   nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58              $ 0.15 to 0.17 of I_B, half the 62 to 70 nA static current
 XSN   sense   vbn     replica vss  sky130_fd_pr__nfet_01v8     W=1     L=20   nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58                 $ a quarter of XMN3 drawn, 0.16 to 0.18 of its current
 XSW   replica replica vss     vss  sky130_fd_pr__nfet_01v8_lvt W=10    L=2    nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58                $ a quarter of XMW1
-XSD   sense   vbn     vbp     vdd  sky130_fd_pr__pfet_01v8     W=0.5   L=20   nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58              $ long, conducts only near zero current
+XSD   sense   vbn     vbp     vbp  sky130_fd_pr__pfet_01v8     W=0.5   L=20   nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58              $ long, conducts only near zero current; its own well on vbp, since with the well on vdd the body effect held it off at zero current at fast, 1.45 V
 
 * ----------------------------------------------------------------------------
 * Kicks
@@ -47,7 +47,7 @@ XSR   vcore   okb     vss     vss  sky130_fd_pr__nfet_01v8     W=1     L=1    nf
 * ----------------------------------------------------------------------------
 XTP   tmr     vbp     vdd     vdd  sky130_fd_pr__pfet_01v8     W=0.5   L=10   nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58              $ about I_B/60, so the time tracks the bias
 XTR   tmr     okb     vss     vss  sky130_fd_pr__nfet_01v8     W=0.5   L=0.5  nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58              $ clears the timer while ok is low
-XTC   tmr     vss     sky130_fd_pr__cap_mim_m3_1  W=31    L=31                                                       $ about 2 pF, run 35 to 51 us after ok over the corners
+XTC   tmr     vss     sky130_fd_pr__cap_mim_m3_1  W=36    L=36                                                       $ about 2.6 pF, run 43 to 60 us after ok over the corners
 XTD   tdn     tmr     vss     vss  sky130_fd_pr__nfet_01v8     W=1     L=2    nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58                $ trips near VT, so the time does not follow vdd
 XTU   tdn     vbp     vdd     vdd  sky130_fd_pr__pfet_01v8     W=0.5   L=10   nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58              $ about I_B/60, trips tdn near VT of XTD
 XTS   tdn     ok      vdd     vdd  sky130_fd_pr__pfet_01v8     W=0.42  L=0.5  nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42            $ sets tdn while ok is low

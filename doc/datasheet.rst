@@ -44,7 +44,7 @@ schematics with estimated wire loads.
 The start-up kicks the bias source until its current passes about half of
 its nominal value, ties the amplifier's output to vss and holds the
 follower's output device off until the bias is up, and releases the follower
-35 to 51 us later through a timer that follows the bias current, not the
+43 to 60 us later through a timer that follows the bias current, not the
 supply. A supply dip that collapses the bias runs the sequence again.
 
 The electrical characteristics of sections 3 to 7 and the curves come from
@@ -923,7 +923,7 @@ changes while the reference runs was not simulated.
 The trim code should be valid when the supply ramps. In the benches vdd
 ramps from 0 V in 10 us. The start-up then kicks the bias source, ties the
 amplifier's output to vss and holds the follower off until the bias current
-is up, and releases the follower 35 to 51 us later. VREF stays at most
+is up, and releases the follower 43 to 60 us later. VREF stays at most
 6.7 % above its final value over 60 parts and at codes 0, 16 and 31, and is
 within 1 % of it from 60 to 80 us after the start of the ramp (sign-off run
 of commit 05df968 and design notes, section 9.7), so the converter should

@@ -1350,10 +1350,10 @@ to 0.07 to 0.12 V at the fast corner and below 0.04 V at tt and slow with the
 supply at 0.9 V). ok is the NOR of the two. While ok is low, vcore is tied to
 vss and the release timer is cleared.
 
-The release timer charges about 2 pF from a copy of about I_B/40 and trips
+The release timer charges about 2.6 pF from a copy of about I_B/40 and trips
 an nfet_01v8 near its threshold, so its time follows the bias and the
-threshold, not the supply. run goes high 35 to 51 us after ok at the three
-corners and the crossings. While run is low the follower's output device is
+threshold, not the supply. run goes high 43 to 60 us after ok at the three
+corners (35 to 51 us with the first 2 pF, section 12.5). While run is low the follower's output device is
 held off, so VREF cannot follow the supply or the amplifier's own start. The
 amplifier is released when ok rises, keeps vcore low while vth is low, and
 has settled by the time run rises.
@@ -1698,20 +1698,34 @@ replica and shunts went with the Miller capacitor.
 12.5 Start of the extractor
 ---------------------------
 
-With the new bias source vth reached its value about 10 us later, while the
-release timer still let the follower go 35 to 51 us after ok. At tt, code 0,
-VREF peaked 15.9 % above its final value. The feeds' gate pb (1600 um² of
-gate) is slewed by XMN3's 100 nA alone, vcp by 25 nA, and the amplifier's
-mirror gate mir_g by its reference leg. A first fix put three long PMOS diodes,
-gated by vth, from pb, vcp and mir_g to vss, which pulled each node to
-vth + |VTP| while vth was low: vth then settled by 40 us and the overshoot
-fell to 5.6 %. They were taken out, because the stability bench's operating
-point at fast, 1.45 V, code 31 then settled with the bias source off and
-VREF at the supply. With the follower's XCM the overshoot without them is
-within 10 % at every corner (table in section 12.7). The same dead state is
-found without the diodes, after code 0, since at 1.45 V and 85 °C the sense
-device XSD has its source 0.53 V below its well and stays off at zero
-current. The stability and static decks now give .nodeset guesses for vcore,
-vref and vth, which reach the live point. A current detector whose static
-state is defined belongs to the supply supervision and is listed in
-signoff/pending.
+With the new bias source the clamp gate is no longer lifted by the supply
+ramp, so I_B no longer overshoots during the start, and vth reached its
+value about 10 us later. The feeds' gate pb (1600 um² of gate) is slewed by
+XMN3's 100 nA alone. With the release timer at 35 to 51 us after ok the
+follower let go while vth and vcore were still rising. On the schematic the
+rows held (7.7 % at worst, tt, code 0), but the sign-off run with the core
+extracted gave 11.4 % at tt, code 0, and 10.9 % at fast, mismatch sample 7.
+The extracted core at tt, code 0, had vth within 1 % at 68 us, and run rose
+at 52 us.
+
+Attempt 1 put three long PMOS diodes, gated by vth, from pb, vcp and the
+amplifier's mirror gate mir_g to vss. They pulled each node to vth + |VTP|
+while vth was low, vth settled by 40 us and the overshoot fell to 5.6 % at tt
+on the schematic. With all three in place the operating point of the
+static decks at fast, 1.45 V, code 31 settled with the bias source off and
+VREF at the supply, whatever the .nodeset guesses, so they were taken out.
+Attempt 2 moved the whole of the loop's compensation to a MIM capacitor on
+vbn (W 40 L 40), so that vbn's jump lifts the clamp gate fully. vth then
+settled at 63, 60 and 58 us at tt, slow and fast, which is not enough.
+Attempt 3, kept, lengthens the release timer: XTC is W 36 L 36 (about
+2.6 pF), and run rises 43 to 60 us after ok. On the extracted core VREF then
+peaks 3.0 to 3.9 % above its final value at codes 0 and 31 and at slow,
+1.98 V, and is within 0.07 % of it at 100 us.
+
+The static circuit at fast, 1.45 V also has an operating point with the
+bias source off and the start-up released, since there the sense device XSD
+has its source 0.53 V below its well and stays off at zero current. The
+stability and static decks give .nodeset guesses for vcore, vref, vth, the
+bias legs and the bias core, which reach the live point. A current detector
+whose static state is defined belongs to the supply supervision and is
+listed in signoff/pending.

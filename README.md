@@ -21,7 +21,7 @@ The blocks are shown below. Every feedback loop closes at the top level through 
           └──────run─────┴── ib_buf ──► suivet_buffer ◄───────┘
                                           inp    out ──► vref ──► 5 pF MIM + switched 1 pF
 
-The start-up kicks the bias source until its current passes about half of its nominal value, charging the clamp gate of the bias loop so that the current cannot fall back. Static logic then watches two levels: the zero-current state and a collapsed vbp, which a supply dip leaves behind. While either is present, the amplifier's output is tied to vss, the follower's output device is held off through its run input and a release timer is cleared. The timer charges about 2 pF from a copy of the bias current and trips near a threshold, so the follower is released 35 to 51 us after the bias is up, whatever the supply, and VREF rises once into its final value. A dip of the supply runs the whole sequence again when the supply returns.
+The start-up kicks the bias source until its current passes about half of its nominal value, charging the clamp gate of the bias loop so that the current cannot fall back. Static logic then watches two levels: the zero-current state and a collapsed vbp, which a supply dip leaves behind. While either is present, the amplifier's output is tied to vss, the follower's output device is held off through its run input and a release timer is cleared. The timer charges about 2.6 pF from a copy of the bias current and trips near a threshold, so the follower is released 43 to 60 us after the bias is up, whatever the supply, and VREF rises once into its final value. A dip of the supply runs the whole sequence again when the supply returns.
 
 ## 2. Results
 
