@@ -52,10 +52,10 @@ XMP2   vo1    mirror vdd    vdd    sky130_fd_pr__pfet_01v8     W=11       L=2.75
 * Cascode keep-alive
 * Matched bleeds on both cascode sources keep XMC1, XMC2 and XMP1 conducting
 * while XMI2 is off during a large rise of out, so the mirror is live when out
-* reaches inp and XMP2 can stop XMPO. Without bleeds VREF rose 14 to 29 %
-* above its final value at release; with them on the mirror node and vo1 the
-* floating c2 was pumped to 3.5 V by the rising out at fast, code 31, and VREF
-* rang from +10.9 % to -13 % after release (design notes, supply rejection).
+* reaches inp and XMP2 can stop XMPO. Without bleeds VREF rose 8.5 and 9.3 %
+* above its final value after release at fast and tt, code 31. With them on
+* the mirror node and vo1 the floating c2 was pumped to 3.5 V by the rising
+* out at fast, code 31, and VREF rang from +10.9 % to -13 % after release.
 XMKM1  c2     ib     km1    vss    sky130_fd_pr__nfet_01v8     W=2        L=16       nf=1       ad=0.58    as=0.58    pd=4.58    ps=4.58    $ 4-stack of L 16, 11 nA, keeps XMC2 and XMP1 conducting
 XMKM2  km1    ib     km2    vss    sky130_fd_pr__nfet_01v8     W=2        L=16       nf=1       ad=0.58    as=0.58    pd=4.58    ps=4.58    $ as XMKM1
 XMKM3  km2    ib     km3    vss    sky130_fd_pr__nfet_01v8     W=2        L=16       nf=1       ad=0.58    as=0.58    pd=4.58    ps=4.58    $ as XMKM1
@@ -79,10 +79,9 @@ XMH    vo1    run    vdd    vdd    sky130_fd_pr__pfet_01v8     W=2        L=0.5 
 * VREF followed vdd at -11.3 dB at 100 kHz, with XCC on c1 at -27 dB. The
 * series XMRZ and XCD from vo1 to vdd damp the inner loop through XCC and
 * XMC1. XCM, a tenth of XCC straight onto vo1, gives vo1 a pull-up while out
-* rises and XMI2 is still off: without it VREF overshot 8.4 to 11 % after
-* release at fast, codes 16 and 31; with it 3.8 to 4.3 % in the power-up
-* bench at the three corners, and the supply gain at 100 kHz rises from -33
-* to -27 dB.
+* rises and XMI2 is still off: without it VREF overshot 8.2 % after release
+* at fast, code 31, with it 3.5 %, and the worst supply gain up to 100 kHz
+* rises from -28.3 to -26.9 dB at tt (design notes, section 12.4).
 XCC    c1     out                  sky130_fd_pr__cap_mim_m3_1  W=29.85    L=29.85                                                           $ about 1.8 pF, dominant pole; the loop's margin is 70 to 73 degrees at 6 pF in the block testbench
 XCM    vo1    out                  sky130_fd_pr__cap_mim_m3_1  W=10       L=10                                                              $ about 0.2 pF, a small direct Miller path that pulls vo1 up while out slews
 XMRZ   vo1    vdd    rdn    vss    sky130_fd_pr__nfet_01v8_lvt W=0.42     L=5        nf=1       ad=0.1218  as=0.1218  pd=1.42    ps=1.42    $ triode on vdd, 101 to 217 kohm over the corners

@@ -5,10 +5,10 @@ Suivet datasheet
 1. Description
 ==============
 
-Suivet is a voltage reference of about 0.73 V for the ECG front end of a
+Suivet is a voltage reference of about 0.76 V for the ECG front end of a
 wearable patch on SKY130. It contains no resistor and is built from
 nfet_01v8, nfet_01v8_lvt and pfet_01v8 only. It runs from 1.62 to 1.98 V and
-draws 6.28 uA at 1.8 V and 27 °C.
+draws 6.22 uA at 1.8 V and 27 °C.
 
 The output is the threshold voltage of an nfet_01v8 plus a weighted PTAT
 term::
@@ -47,14 +47,13 @@ follower's output device off until the bias is up, and releases the follower
 43 to 60 us later through a timer that follows the bias current, not the
 supply. A supply dip that collapses the bias runs the sequence again.
 
-The electrical characteristics of sections 3 to 7 and the curves come from
-the sign-off run of commit dc8a726, before the start-up, the follower's
-compensation and the amplifier's mirror reference were changed, and were not
-rerun for this datasheet. The README gives every row from the sign-off run
-of commit 05df968 with the present circuit: supply current 6.16 uA at tt,
-PSRR at 100 Hz 32.6 dB at worst, noise 41.3 uVrms at worst, trimmed TC 16.4
-to 24.3 ppm/°C, VREF within 1 % by 100 us at every corner (0.033 % at
-worst) and a power-up peak of at most 6.7 %.
+The electrical characteristics of section 3, the supply-rejection and
+power-up curves of section 5 and the application notes on supply and
+power-up come from the sign-off run of commit 5c6adf0, after the supply
+paths were cut. The per-corner TC of section 4, the temperature and noise
+curves and the model's terms per corner of section 7 come from the earlier
+runs named there, before the bias source, the follower and the core's
+cascodes changed, and were not rerun for this datasheet.
 
 2. Pins
 =======
@@ -94,11 +93,9 @@ connect phase of the switched load. A source of "extracted" means that the
 core is simulated from its extracted layout and the bias source, start-up
 and follower as schematics.
 
-Most figures come from ``signoff run signoff/suivet.toml`` of commit 3badb8d
-and are kept as that run gave them. The cells and the layout have changed in
-their comments only since then, and the run of commit dc8a726 in CI gave
-the same figures and the model row. The trimmed VREF comes from the tc runs
-of section 4.2. The figures are listed below.
+The figures come from ``signoff run signoff/suivet.toml`` of commit 5c6adf0,
+with the core extracted, and the core's area from ``signoff run
+signoff/suivet_core.toml`` of the same commit. The figures are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -114,163 +111,217 @@ of section 4.2. The figures are listed below.
      - Run
    * - VREF
      - code 16
-     - 0.7161
-     - 0.7287
-     - 0.7435
+     - 0.7382
+     - 0.7563
+     - 0.7761
      - V
      - extracted
-     - ``signoff run signoff/suivet.toml``, 3badb8d
+     - ``signoff run signoff/suivet.toml``, 5c6adf0
    * - VREF with mismatch
      - code 16, 60 samples
-     - 0.7006
+     - 0.7210
      -
-     - 0.7548
+     - 0.7859
      - V
      - extracted
-     - ``signoff run signoff/suivet.toml``, 3badb8d
-   * - VREF after trim
-     - trimmed code, 25 °C, static circuit, 60 samples
-     - 0.7197
-     -
-     - 0.7638
-     - V
-     - extracted
-     - ``signoff sim signoff/suivet.toml tc --samples 20`` at each corner,
-       1225575
+     - ``signoff run signoff/suivet.toml``, 5c6adf0
    * - TC after trim
      - box, −20 to 85 °C, 60 samples
-     - 17.2
+     - 16.9
      -
-     - 28.1
+     - 27.8
      - ppm/°C
      - extracted
-     - ``signoff run signoff/suivet.toml``, 3badb8d
+     - ``signoff run signoff/suivet.toml``, 5c6adf0
    * - TC at code 16, untrimmed
      - box, −20 to 85 °C, 60 samples
-     - 52.0
+     - 63.9
      -
-     - 67.9
+     - 96.2
      - ppm/°C
      - extracted
-     - ``signoff run signoff/suivet.toml``, 3badb8d
+     - ``signoff run signoff/suivet.toml``, 5c6adf0
    * - TC at code 0, untrimmed
      - box, −20 to 85 °C, 60 samples
-     - 210.8
+     - 218.7
      -
-     - 225.8
+     - 240.4
      - ppm/°C
      - extracted
-     - ``signoff run signoff/suivet.toml``, 3badb8d
+     - ``signoff run signoff/suivet.toml``, 5c6adf0
    * - PSRR at 100 Hz
      - worst of codes 0, 16 and 31
-     - 33.4
-     - 33.6
-     - 34.1
+     - 67.7
+     - 72.5
+     - 72.5
      - dB
      - extracted
-     - ``signoff run signoff/suivet.toml``, 3badb8d
+     - ``signoff run signoff/suivet.toml``, 5c6adf0
+   * - PSRR at 1 kHz
+     - worst of codes 0, 16 and 31
+     - 61.4
+     - 69.9
+     - 69.9
+     - dB
+     - extracted
+     - ``signoff run signoff/suivet.toml``, 5c6adf0
+   * - Least PSRR up to 100 kHz
+     - 1 Hz to 100 kHz, worst of codes 0, 16 and 31
+     - 21.5
+     - 24.5
+     - 24.8
+     - dB
+     - extracted
+     - ``signoff run signoff/suivet.toml``, 5c6adf0
+   * - Line regulation
+     - 1.62 to 1.98 V at 27 °C, worst of codes 0, 16 and 31, magnitude
+     - 0.23
+     - 0.25
+     - 0.27
+     - mV/V
+     - extracted
+     - ``signoff run signoff/suivet.toml``, 5c6adf0
    * - Noise, 0.1 to 10 Hz
-     - worst of the 32 codes (code 31), estimate from .noise
-     - 37.0
-     - 40.0
-     - 43.8
+     - worst of the 32 codes (code 0), estimate from .noise
+     - 36.0
+     - 37.7
+     - 40.6
      - uVrms
      - extracted
-     - ``signoff run signoff/suivet.toml``, 3badb8d
+     - ``signoff run signoff/suivet.toml``, 5c6adf0
    * - Wideband noise
      - 0.1 Hz to 10 MHz, worst of codes 16 and 31, estimate from .noise
-     - 368
-     - 436
-     - 508
+     - 423
+     - 477
+     - 542
      - uVrms
      - extracted
-     - ``signoff run signoff/suivet.toml``, 3badb8d
+     - ``signoff run signoff/suivet.toml``, 5c6adf0
    * - Supply current
      - code 16, settled, tt only
      -
-     - 6.28
+     - 6.22
      -
      - uA
      - extracted
-     - ``signoff run signoff/suivet.toml``, 3badb8d
+     - ``signoff run signoff/suivet.toml``, 5c6adf0
    * - Start-up error
      - code 16, 200 us after a 10 us supply ramp
      -
-     - 0.001
-     - 0.023
+     - 0.0002
+     - 0.005
      - %
      - extracted
-     - ``signoff run signoff/suivet.toml``, 3badb8d
+     - ``signoff run signoff/suivet.toml``, 5c6adf0
+   * - Start-up error at 100 us
+     - code 16, 100 us after a 10 us supply ramp
+     -
+     - 0.053
+     - 0.053
+     - %
+     - extracted
+     - ``signoff run signoff/suivet.toml``, 5c6adf0
    * - Start-up error with mismatch
-     - as above, 60 samples
+     - as above at 200 us, 60 samples
      -
      -
-     - 0.35
+     - 0.006
      - %
      - extracted
-     - ``signoff run signoff/suivet.toml``, 3badb8d
+     - ``signoff run signoff/suivet.toml``, 5c6adf0
    * - Start-up error, slow at 1.98 V
-     - code 16, 200 us after the ramp
+     - code 16, 200 us after the ramp, 20 samples
      -
      -
-     - 0.59
+     - 0.007
      - %
      - extracted
-     - ``signoff run signoff/suivet.toml``, 3badb8d
+     - ``signoff run signoff/suivet.toml``, 5c6adf0
    * - Start-up error from a low bias current
      - 200 us after a held low current is let go
      -
-     - 1.5e-5
-     - 4.8e-4
+     - 3.1e-4
+     - 3.1e-4
      - %
      - extracted
-     - ``signoff run signoff/suivet.toml``, 3badb8d
+     - ``signoff run signoff/suivet.toml``, 5c6adf0
    * - Power-up overshoot
      - code 16, peak above the final value
-     - 1.5
-     - 4.5
-     - 4.5
+     - 3.0
+     - 3.0
+     - 3.7
      - %
      - extracted
-     - ``signoff run signoff/suivet.toml``, 3badb8d
+     - ``signoff run signoff/suivet.toml``, 5c6adf0
+   * - Power-up overshoot, three codes
+     - worst of codes 0, 16 and 31
+     - 3.1
+     - 3.1
+     - 3.8
+     - %
+     - extracted
+     - ``signoff run signoff/suivet.toml``, 5c6adf0
    * - Power-up overshoot with mismatch
-     - as above, 60 samples
-     - 1.3
+     - code 16, 60 samples
+     - 3.0
      -
-     - 6.0
+     - 6.7
      - %
      - extracted
-     - ``signoff run signoff/suivet.toml``, 3badb8d
+     - ``signoff run signoff/suivet.toml``, 5c6adf0
+   * - Brown-out overshoot
+     - dip to 0.9 V for 50 us, 1 us edges
+     - 3.8
+     - 3.9
+     - 4.1
+     - %
+     - extracted
+     - ``signoff run signoff/suivet.toml``, 5c6adf0
+   * - Slow-ramp overshoot
+     - 0 to vdd in 1 ms
+     - 3.4
+     - 3.5
+     - 9.2
+     - %
+     - extracted
+     - ``signoff run signoff/suivet.toml``, 5c6adf0
    * - Phase margin
      - every loop, codes 0 and 31, 6 pF on vref
-     - 55.4
-     - 56.1
+     - 54.7
+     - 55.0
      -
      - °
      - extracted
-     - ``signoff run signoff/suivet.toml``, 3badb8d
-   * - Core area
-     - suivet_core, 239 um × 222 um
+     - ``signoff run signoff/suivet.toml``, 5c6adf0
+   * - Phase margin at 1.45 V
+     - every loop, codes 0 and 31, 6 pF on vref
+     - 54.6
      -
-     - 53 179
+     -
+     - °
+     - extracted
+     - ``signoff run signoff/suivet.toml``, 5c6adf0
+   * - Core area
+     - suivet_core, 302 um × 288 um
+     -
+     - 87 070
      -
      - um²
      - extracted
-     - ``signoff run signoff/suivet_core.toml``, 3badb8d
+     - ``signoff run signoff/suivet_core.toml``, 5c6adf0
    * - Model against transistors
      - VREF over −20 to 85 °C at the trimmed code, every corner
-     - 0.098
-     - 0.254
-     - 0.312
+     - 0.258
+     - 0.280
+     - 0.303
      - mV
      - model against extracted
-     - ``signoff run signoff/suivet.toml``, dc8a726
+     - ``signoff run signoff/suivet.toml``, 5c6adf0
 
 ngspice has no periodic noise analysis, so both noise rows are estimates from
 .noise on the static circuit in the connect phase. The wideband figure is
-what one sample of a SAR converter sees. The trimmed VREF is the value of the
-static circuit (the load held in its connect phase) at 25 °C and at each
-sample's own code.
+what one sample of a SAR converter sees. The line regulation is simulated
+at 27 °C at each process corner, as its row states.
 
 The margins of the three loops at tt, from the same run, are listed below.
 
@@ -282,17 +333,18 @@ The margins of the three loops at tt, from the same run, are listed below.
      - Code 0
      - Code 31
    * - Bias source
-     - 56.1°
-     - 56.1°
+     - 63.7°
+     - 63.7°
    * - Asymmetric amplifier
-     - 68.7°
-     - 57.7°
+     - 77.0°
+     - 55.0°
    * - Follower
-     - 71.8°
-     - 65.7°
+     - 64.9°
+     - 61.4°
 
-The limits that sign-off holds these figures to are listed below. The
-overshoot row is the project's own, and a stretch row gates nothing.
+The limits that sign-off holds these figures to are listed below. The rows
+of supply rejection above 100 Hz, line regulation and overshoot are the
+project's own, and a stretch row gates nothing.
 
 .. list-table::
    :header-rows: 1
@@ -308,7 +360,16 @@ overshoot row is the project's own, and a stretch row gates nothing.
      - ≤ 75 ppm/°C (stretch ≤ 30)
      - met, stretch met
    * - PSRR at 100 Hz
-     - ≥ 30 dB
+     - ≥ 30 dB (project ≥ 50 dB)
+     - met
+   * - PSRR at 1 kHz
+     - ≥ 45 dB
+     - met
+   * - Least PSRR up to 100 kHz
+     - ≥ 20 dB
+     - met
+   * - Line regulation
+     - ≤ 3 mV/V
      - met
    * - Noise, 0.1 to 10 Hz
      - ≤ 50 uVrms (stretch ≤ 20)
@@ -322,7 +383,7 @@ overshoot row is the project's own, and a stretch row gates nothing.
    * - Phase margin
      - ≥ 50°
      - met
-   * - Power-up overshoot
+   * - Power-up, brown-out and slow-ramp overshoot
      - ≤ 10 %
      - met
    * - Model against transistors
@@ -430,14 +491,14 @@ its code-0 slope down by about 0.5 mV, so its parts trim one code lower.
 
    VREF against temperature at codes 0, 8, 16, 24 and 31, static circuit at
    tt and 1.8 V, schematic, from ``make plots`` (tools/plot_curves.py) on
-   commit 1225575.
+   commit 5c6adf0.
 
 .. figure:: tc_trim.png
    :alt: Box TC at code 0, code 16 and after trim, each sample and corner
 
    Box TC at code 0, at code 16 and after trim for each of 20 mismatch
    samples at tt, slow and fast, extracted core, from the tc runs of
-   section 4.2.
+   ``make plots`` (tools/plot_datasheet.py) on commit 5c6adf0.
 
 .. figure:: psrr.png
    :alt: PSRR against frequency at codes 0, 16 and 31
@@ -445,10 +506,10 @@ its code-0 slope down by about 0.5 mV, so its parts trim one code lower.
    PSRR from 1 Hz to 1 MHz at codes 0, 16 and 31, tt, extracted core, from
    ``make plots`` (tools/plot_datasheet.py). The AC deck is the psrr deck of
    ``signoff sim signoff/suivet.toml psrr --corner tt --samples 0`` with a
-   wider sweep, on commit 1225575. It gives 33.6, 35.2 and 39.7 dB at 100 Hz,
-   the bench's own figures, 30.2 to 33.9 dB at 1 kHz and 8.7 to 10.9 dB near
-   20 kHz. It rises again to 20 to 23 dB at 50 kHz and falls below 0 dB from
-   about 250 to 900 kHz, to −2.8 dB at 400 kHz (code 16).
+   wider sweep, on commit 5c6adf0. It gives 77.7, 72.5 and 74.0 dB at
+   100 Hz, the bench's own figures, 69.9 to 74.6 dB at 1 kHz, 35.2 to
+   37.6 dB at 10 kHz and 24.5 to 27.5 dB at 100 kHz. Above that it falls to
+   7.3 to 7.9 dB between 630 and 800 kHz and is 8.5 to 8.9 dB at 1 MHz.
 
 .. figure:: noise_density.png
    :alt: Output noise density at codes 16 and 31
@@ -456,15 +517,15 @@ its code-0 slope down by about 0.5 mV, so its parts trim one code lower.
    Output noise density from 0.1 Hz to 1 MHz at codes 16 and 31, tt,
    extracted core, .noise on the static circuit (an estimate), from the same
    deck and run as the PSRR curve. Flicker noise dominates up to about
-   100 Hz (17 and 18 uV/√Hz at 1 Hz), and a floor of about 1.4 uV/√Hz holds
-   up to 20 kHz. Integrated from 0.1 to 10 Hz the curves give 37.2 and
-   40.0 uVrms, and from 0.1 Hz to 1 MHz 387 and 425 uVrms.
+   100 Hz (16.7 and 16.8 uV/√Hz at 1 Hz), and a floor of about 1.4 uV/√Hz
+   holds up to 10 kHz. Integrated from 0.1 to 10 Hz the curves give 36.3
+   and 36.4 uVrms, and from 0.1 Hz to 1 MHz 440 and 463 uVrms.
 
 .. figure:: powerup.png
    :alt: VREF during power-up at code 16
 
    Power-up at code 16, tt, supply ramp of 10 us, extracted core, from
-   ``make plots`` (tools/plot_curves.py) on commit 1225575, which runs
+   ``make plots`` (tools/plot_curves.py) on commit 5c6adf0, which runs
    ``signoff sim signoff/suivet.toml powerup --corner tt --samples 0``. The
    short downward spikes are the 1 pF sampling capacitor, connected every
    10 us (section 8.2).
@@ -472,9 +533,9 @@ its code-0 slope down by about 0.5 mV, so its parts trim one code lower.
 .. figure:: layout.png
    :alt: Layout of the drawn core
 
-   Drawn core, suivet_core, 239 um × 222 um, from ``make layout-plot``
+   Drawn core, suivet_core, 302 um × 288 um, from ``make layout-plot``
    (tools/plot_layout.py) on the GDS that ``make layout`` writes, drawn
-   layout of commit 3badb8d.
+   layout of commit 5c6adf0.
 
 6. Trim procedure
 =================
@@ -901,11 +962,13 @@ the phase, or a faster clock, sees a larger error.
 ----------
 
 The supply may lie anywhere from 1.62 to 1.98 V. The benches feed it through
-10 Ω. PSRR is 33 dB or more up to 300 Hz at every code, so 10 mV of ripple at 100 Hz
-gives about 0.2 mV at vref. Above 1 kHz the rejection falls to about 9 dB
-near 20 kHz, and from about 250 to 900 kHz supply ripple reaches vref
-unattenuated or slightly amplified. The supply must therefore be quiet above
-a few kHz, and above all at the 100 kHz sampling clock and its harmonics.
+10 Ω. PSRR is at least 67.7 dB at 100 Hz and 61.4 dB at 1 kHz at every
+corner and at codes 0, 16 and 31, so 10 mV of ripple at 100 Hz gives about
+4 uV at vref. Above 1 kHz the rejection falls with the follower's and the
+bias loop's gain, to 21.5 dB at worst up to 100 kHz (slow, near 100 kHz).
+The line regulation is at most 0.27 mV/V from 1.62 to 1.98 V at 27 °C.
+Above 100 kHz no row holds the rejection, so the supply should still be
+quiet at the 100 kHz sampling clock and its harmonics.
 
 8.4 Trim pins
 -------------
@@ -924,11 +987,11 @@ The trim code should be valid when the supply ramps. In the benches vdd
 ramps from 0 V in 10 us. The start-up then kicks the bias source, ties the
 amplifier's output to vss and holds the follower off until the bias current
 is up, and releases the follower 43 to 60 us later. VREF stays at most
-6.7 % above its final value over 60 parts and at codes 0, 16 and 31, and is
-within 1 % of it from 60 to 80 us after the start of the ramp (sign-off run
-of commit 05df968 and design notes, section 9.7), so the converter should
-not use it earlier than 100 us. A dip of the supply to 0.9 V for 50 us
-lifts VREF by at most 2.7 %, and a 1 ms ramp by at most 5.4 %.
+6.7 % above its final value over 60 parts and 3.8 % at codes 0, 16 and 31,
+and is within 0.06 % of it 100 us after the start of the ramp (sign-off run
+of commit 5c6adf0), so the converter should not use it earlier than
+100 us. A dip of the supply to 0.9 V for 50 us lifts VREF by at most 4.1 %,
+and a 1 ms ramp by at most 9.2 % (fast).
 
 9. Known limits
 ===============
@@ -936,29 +999,28 @@ lifts VREF by at most 2.7 %, and a 1 ms ramp by at most 5.4 %.
 The items below are not met, not yet built or held open by sign-off.
 
 - The stretch row of noise (20 uVrms from 0.1 to 10 Hz) is missed, at
-  43.8 uVrms in the worst case (fast, code 31). The extractor in strong
-  inversion moves VREF by 0.16 to 0.23 V per unit of ln I_B, so the bias
-  source alone gives 25.0 to 28.7 uVrms. Its devices cannot grow further
+  40.6 uVrms in the worst case (fast, code 0, sign-off run of commit
+  5c6adf0). The extractor in strong inversion moves VREF by 0.16 to 0.23 V
+  per unit of ln I_B, so the bias source gives most of it. Its devices cannot grow further
   without losing the bias loop's margin or the start, as "Suivet design
   notes", section 1.13, records.
-- The wideband noise is 368 to 508 uVrms from 0.1 Hz to 10 MHz, 2.1 to 2.9
-  LSB of a 12-bit converter whose full scale is VREF (178 uV at 0.7287 V). No row of
-  the specification holds it, and this design has no fix for it. The
+- The wideband noise is 423 to 542 uVrms from 0.1 Hz to 10 MHz, 2.3 to 2.9
+  LSB of a 12-bit converter whose full scale is VREF (185 uV at 0.7563 V).
+  No row of the specification holds it, and this design has no fix for it. The
   specification names a chopped follower for lower flicker noise as later
   work.
-- VREF is within 1 % of its final value 90 to 170 us after the start of the
-  ramp over codes 0, 16 and 31 at the three corners, and only from 170 to
-  180 us at slow process and 1.98 V, against an aim of 100 us ("Suivet
-  design notes", section 6.15). The specification's 200 us is met.
-- PSRR falls below 0 dB between about 250 and 900 kHz at tt (section 5).
-  No row of the specification covers it.
-- The trim sets the TC only. VREF after trim spreads from 0.7197 to
-  0.7638 V over the parts of section 4.2.
+- Above 100 kHz no row holds the supply rejection. At tt it falls to 7.3
+  to 7.9 dB between 630 and 800 kHz (section 5).
+- The slow-ramp overshoot is 9.2 % at fast with the core extracted, within
+  its 10 % but with the least margin of the transient rows.
+- The trim sets the TC only, so VREF keeps its spread over the parts
+  (0.7210 to 0.7859 V at code 16 over 60 samples).
 - The row tc_trimmed of the core configuration (``signoff run
   signoff/suivet_core.toml``) is held open by sign-off. Its bench runs the
   whole reference, and the bias source, start-up and follower stay
   schematic, while the core itself is extracted and meets the row in every
-  sample (17.2 to 28.1 ppm/°C over 60 parts).
+  sample (16.9 to 27.8 ppm/°C over 60 parts, sign-off run of commit
+  5c6adf0).
 - The model holds binary bit weights, so it does not follow the bit
   mismatch of one part (section 7.4), and it has no start-up or settling
   behaviour. Its supply term is linear over 1.62 to 1.98 V and fitted at

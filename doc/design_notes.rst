@@ -1209,7 +1209,9 @@ The groups are placed as listed below.
 The layout passes DRC (the kit's KLayout deck and Magic's full rules) and LVS
 in `signoff run signoff/suivet_core.toml --only drc,lvs`, which gives an area
 (suivet_core.area_um2) of 53 179 um², 239 um × 222 um. That is 2.4 times the
-estimate of 150 um × 145 um. The width is set by the bias row (181 um) and the
+estimate of 150 um × 145 um. With the cascodes of section 12 the core
+measures 302 um × 288 um, 87 070 um² (`signoff run signoff/suivet_core.toml`
+of commit 5c6adf0). The width is set by the bias row (181 um) and the
 spine fields, and every row of the trim array carries up to seven tracks.
 
 7.4 Miller capacitor beyond the generator
@@ -1722,10 +1724,66 @@ Attempt 3, kept, lengthens the release timer: XTC is W 36 L 36 (about
 peaks 3.0 to 3.9 % above its final value at codes 0 and 31 and at slow,
 1.98 V, and is within 0.07 % of it at 100 us.
 
-The static circuit at fast, 1.45 V also has an operating point with the
-bias source off and the start-up released, since there the sense device XSD
-has its source 0.53 V below its well and stays off at zero current. The
-stability and static decks give .nodeset guesses for vcore, vref, vth, the
-bias legs and the bias core, which reach the live point. A current detector
-whose static state is defined belongs to the supply supervision and is
-listed in signoff/pending.
+The static circuit at fast, 1.45 V also had an operating point with the
+bias source off (vbn 0.29 V) and the start-up released, and the stability
+bench's operating point at code 31 landed on it with the core extracted.
+There the sense device XSD, whose source is vbp, sat 0.53 V below its well
+on vdd, and the body effect held it off at zero current (30 pA), so sense
+stayed low and the kick never fired. XSD now has its own well on vbp. With
+.nodeset guesses at that dead point the operating point then still lands on
+the live one, and when live XSD carries 1e-14 A at most (fast). The
+stability and static decks also give .nodeset guesses for vcore, vref, vth,
+the bias legs and the bias core.
+
+12.6 Result
+-----------
+
+The rows of supply rejection and line regulation from `signoff run
+signoff/suivet.toml` of commit 5c6adf0 (core extracted, SIGNOFF PASS) are
+listed below, each the worst of codes 0, 16 and 31.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Row
+     - tt
+     - slow
+     - fast
+     - Limit
+   * - supply_rejection_100hz, dB
+     - 72.5
+     - 67.7
+     - 70.6
+     - ≥ 50
+   * - supply_rejection_1khz, dB
+     - 69.9
+     - 61.7
+     - 61.4
+     - ≥ 45
+   * - supply_rejection_worst, dB
+     - 24.5
+     - 21.5
+     - 24.8
+     - ≥ 20
+   * - line_regulation, mV/V (27 °C)
+     - 0.25
+     - 0.27
+     - 0.23
+     - ≤ 3
+
+The least rejection up to 100 kHz lies at 100 kHz, where the follower's loop
+gain has fallen. On the schematic core it is 25.1 dB at slow, so the
+extracted core costs 3.6 dB there. In the same run the noise from 0.1 to
+10 Hz is 36.0 to 40.6 uVrms (it was 37.6 to 41.3 before), the supply current
+6.22 uA at tt, the smallest phase margin 54.7° (the amplifier at code 31,
+fast), the model within 0.26 to 0.30 mV of the transistors, and the trimmed
+TC 16.9 to 27.8 ppm/°C over 60 samples. The slow-ramp overshoot is 9.2 % at
+fast with the core extracted, against 4.5 % on the schematic core, the
+least margin of the transient rows. `make yield` on the model ("Suivet
+trim yield on the model") trims every part of 200 a corner within
+75 ppm/°C, and 180, 196 and 143 of them within 30 ppm/°C at tt, slow and
+fast, against 195, 195 and 187 before (commit d06c2c5). The model draws
+200 parts a corner from the spread of 20 samples at tt, ten times the
+transistor samples a corner of the sign-off run, and its worst part reaches
+35.3 ppm/°C at fast.

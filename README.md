@@ -1,6 +1,6 @@
 # Suivet
 
-Suivet is a resistorless, trimmed voltage reference of about 0.73 V on SKY130, for the ECG front end of a wearable patch. The output is the threshold voltage of an nfet_01v8, taken by a threshold extractor in strong inversion, plus a PTAT term made by an asymmetric amplifier on a µT² bias:
+Suivet is a resistorless, trimmed voltage reference of about 0.76 V on SKY130, for the ECG front end of a wearable patch. The output is the threshold voltage of an nfet_01v8, taken by a threshold extractor in strong inversion, plus a PTAT term made by an asymmetric amplifier on a µT² bias:
 
     VREF = VTH(T) + A(code) · VPTAT(T)
 
@@ -25,42 +25,46 @@ The start-up kicks the bias source until its current passes about half of its no
 
 ## 2. Results
 
-The table below gives each row of the specification and of the project. Typ is the typical corner (tt, 1.8 V, 27 °C); Min and Max run over tt, the slow corner (ss, 1.62 V, −20 °C) and the fast corner (ff, 1.98 V, 85 °C), and over 20 fixed-seed mismatch samples at each corner where the conditions say so. Every figure comes from the run `signoff run signoff/suivet.toml` of commit 05df968 outside CI (verdict SIGNOFF PASS, 21 of 21 rows, both planted faults caught), with the core (suivet_vth, suivet_adda, suivet_trim) extracted from its layout and the bias source, start-up and follower as schematics with estimated wire loads. The later commits change comments, documents and the start-up's unused port ib_vth only; the clean-clone CI run of section 7 repeats the whole run. The model row compares the Verilog-A model with the whole circuit on transistors (core extracted) at each corner's trimmed code. The trim yield of `make yield` in "Suivet trim yield on the model" belongs to commit d06c2c5, before the mirror reference and the start-up changed, and was not rerun.
+The table below gives each row of the specification and of the project. Typ is the typical corner (tt, 1.8 V, 27 °C); Min and Max run over tt, the slow corner (ss, 1.62 V, −20 °C) and the fast corner (ff, 1.98 V, 85 °C), and over 20 fixed-seed mismatch samples at each corner where the conditions say so. Every figure comes from the run `signoff run signoff/suivet.toml` of commit 5c6adf0 outside CI (verdict SIGNOFF PASS, 27 of 27 rows, both planted faults caught), with the core (suivet_vth, suivet_adda, suivet_trim) extracted from its layout and the bias source, start-up and follower as schematics with estimated wire loads. The later commits change comments and documents only; the clean-clone CI run of section 7 repeats the whole run. The line-regulation row runs each process corner at 27 °C. The model row compares the Verilog-A model with the whole circuit on transistors (core extracted) at each corner's trimmed code.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Status |
 |---|---|---|---|---|---|---|---|
-| VREF (vref_typical, vref_every_corner) | code 16, end of a connect phase | 0.7159 | 0.7286 | 0.7428 | V | 0.70 to 0.80 at tt, 0.65 to 0.85 | met |
-| VREF with mismatch (vref_mismatch) | code 16, 60 samples | 0.6997 | | 0.7513 | V | 0.65 to 0.85 | met |
-| TC after trim (tc_trimmed) | box, −20 to 85 °C, 60 samples | 16.4 | | 24.3 | ppm/°C | ≤ 75 | met |
-| TC stretch (tc_trimmed_stretch) | as above | 16.4 | | 24.3 | ppm/°C | ≤ 30 | met (stretch) |
-| TC at code 16, untrimmed (tc_midscale_ppm) | box, 60 samples | 62.2 | | 85.3 | ppm/°C | none | recorded |
-| TC at code 0, untrimmed (tc_untrimmed_ppm) | box, 60 samples | 203.9 | | 218.8 | ppm/°C | none | recorded |
-| PSRR at 100 Hz (psrr_100hz) | worst of codes 0, 16, 31 | 32.6 | 32.7 | 33.1 | dB | ≥ 30 | met |
-| Noise 0.1 to 10 Hz (noise_0p1_10hz) | worst of 32 codes, estimate | 35.3 | 37.6 | 41.3 | uVrms | ≤ 50 | met |
-| Noise stretch (noise_stretch) | as above | 35.3 | 37.6 | 41.3 | uVrms | ≤ 20 | missed (stretch) |
-| Wideband noise (vn_wideband_uvrms) | 0.1 Hz to 10 MHz, worst of codes 16, 31, estimate | 359 | 421 | 490 | uVrms | none | recorded |
-| Supply current (supply_current) | settled, tt only | | 6.16 | | uA | ≤ 8 | met |
-| Start-up error at 200 us (startup) | code 16, 10 us ramp | | 0.005 | 0.005 | % | ≤ 1 | met |
-| Start-up error at 100 us (startup_100us) | code 16, 10 us ramp | | 0.022 | 0.033 | % | ≤ 1 | met |
+| VREF (vref_typical, vref_every_corner) | code 16, end of a connect phase | 0.7382 | 0.7563 | 0.7761 | V | 0.70 to 0.80 at tt, 0.65 to 0.85 | met |
+| VREF with mismatch (vref_mismatch) | code 16, 60 samples | 0.7210 | | 0.7859 | V | 0.65 to 0.85 | met |
+| TC after trim (tc_trimmed) | box, −20 to 85 °C, 60 samples | 16.9 | | 27.8 | ppm/°C | ≤ 75 | met |
+| TC stretch (tc_trimmed_stretch) | as above | 16.9 | | 27.8 | ppm/°C | ≤ 30 | met (stretch) |
+| TC at code 16, untrimmed (tc_midscale_ppm) | box, 60 samples | 63.9 | | 96.2 | ppm/°C | none | recorded |
+| TC at code 0, untrimmed (tc_untrimmed_ppm) | box, 60 samples | 218.7 | | 240.4 | ppm/°C | none | recorded |
+| PSRR at 100 Hz (psrr_100hz, supply_rejection_100hz) | worst of codes 0, 16, 31 | 67.7 | 72.5 | 72.5 | dB | ≥ 30, ≥ 50 | met |
+| PSRR at 1 kHz (supply_rejection_1khz) | worst of codes 0, 16, 31 | 61.4 | 69.9 | 69.9 | dB | ≥ 45 | met |
+| Least PSRR up to 100 kHz (supply_rejection_worst) | 1 Hz to 100 kHz, worst of codes 0, 16, 31 | 21.5 | 24.5 | 24.8 | dB | ≥ 20 | met |
+| Line regulation (line_regulation) | 1.62 to 1.98 V, 27 °C, worst of codes 0, 16, 31, magnitude | 0.23 | 0.25 | 0.27 | mV/V | ≤ 3 | met |
+| Noise 0.1 to 10 Hz (noise_0p1_10hz) | worst of 32 codes, estimate | 36.0 | 37.7 | 40.6 | uVrms | ≤ 50 | met |
+| Noise stretch (noise_stretch) | as above | 36.0 | 37.7 | 40.6 | uVrms | ≤ 20 | missed (stretch) |
+| Wideband noise (vn_wideband_uvrms) | 0.1 Hz to 10 MHz, worst of codes 16, 31, estimate | 423 | 477 | 542 | uVrms | none | recorded |
+| Supply current (supply_current) | settled, tt only | | 6.22 | | uA | ≤ 8 | met |
+| Start-up error at 200 us (startup) | code 16, 10 us ramp | | 0.0002 | 0.005 | % | ≤ 1 | met |
+| Start-up error at 100 us (startup_100us) | code 16, 10 us ramp | | 0.053 | 0.053 | % | ≤ 1 | met |
 | Start-up error with mismatch (startup_mismatch) | 60 samples | | | 0.006 | % | ≤ 1 | met |
-| Start at slow process and 1.98 V (startup_slow_high_supply) | code 16, 20 samples | | | 0.006 | % | ≤ 1 | met |
-| Start from a low bias current (startup_from_low_current) | error at 200 us | | 2.1e-6 | 1.5e-4 | % | ≤ 1 | met |
-| Power-up overshoot (powerup_overshoot) | code 16 | 4.1 | 5.4 | 5.9 | % | ≤ 10 | met |
-| Power-up overshoot, three codes (powerup_overshoot_codes) | worst of codes 0, 16, 31 | 4.8 | 6.2 | 6.6 | % | ≤ 10 | met |
+| Start at slow process and 1.98 V (startup_slow_high_supply) | code 16, 20 samples | | | 0.007 | % | ≤ 1 | met |
+| Start from a low bias current (startup_from_low_current) | error at 200 us | | 3.1e-4 | 3.1e-4 | % | ≤ 1 | met |
+| Power-up overshoot (powerup_overshoot) | code 16 | 3.0 | 3.0 | 3.7 | % | ≤ 10 | met |
+| Power-up overshoot, three codes (powerup_overshoot_codes) | worst of codes 0, 16, 31 | 3.1 | 3.1 | 3.8 | % | ≤ 10 | met |
 | Overshoot with mismatch (powerup_overshoot_mismatch) | 60 samples | 3.0 | | 6.7 | % | ≤ 10 | met |
-| Brown-out overshoot (brownout_overshoot) | dip to 0.9 V for 50 us, 1 us edges | 1.6 | 2.3 | 2.7 | % | ≤ 10 | met |
-| Brown-out recovery (brownout_recovery) | error 200 us after the supply returns | | 0.005 | 0.005 | % | ≤ 1 | met |
-| Slow-ramp overshoot (slowramp_overshoot) | 0 to vdd in 1 ms | 2.7 | 5.4 | 5.4 | % | ≤ 10 | met |
-| Phase margin (phase_margin) | every loop, codes 0 and 31, 6 pF | 56.8 | 57.5 | | ° | ≥ 50 | met |
-| Phase margin at 1.45 V (phase_margin_low_supply) | every loop, codes 0 and 31, 6 pF | 57.1 | 57.4 | | ° | ≥ 45 | met |
-| Model against transistors (model_agreement) | trimmed code, −20 to 85 °C, every corner | 0.199 | 0.309 | 0.309 | mV | ≤ 1 | met |
+| Brown-out overshoot (brownout_overshoot) | dip to 0.9 V for 50 us, 1 us edges | 3.8 | 3.9 | 4.1 | % | ≤ 10 | met |
+| Brown-out recovery (brownout_recovery) | error 200 us after the supply returns | | 1.1e-4 | 0.003 | % | ≤ 1 | met |
+| Slow-ramp overshoot (slowramp_overshoot) | 0 to vdd in 1 ms | 3.4 | 3.5 | 9.2 | % | ≤ 10 | met |
+| Phase margin (phase_margin) | every loop, codes 0 and 31, 6 pF | 54.7 | 55.0 | | ° | ≥ 50 | met |
+| Phase margin at 1.45 V (phase_margin_low_supply) | every loop, codes 0 and 31, 6 pF | 54.6 | | | ° | ≥ 45 | met |
+| Model against transistors (model_agreement) | trimmed code, −20 to 85 °C, every corner | 0.258 | 0.280 | 0.303 | mV | ≤ 1 | met |
 
-The noise is an estimate from .noise on the static circuit in the connect phase, since ngspice has no periodic noise analysis. It is worst at code 31 at tt and fast and at code 0 at slow, where codes 0 and 31 are now within 0.1 uVrms. At code 31 the drawn core gives 24.4 uVrms at tt and 27.1 at fast, the bias source 26.8 and 29.4 uVrms through the extractor, which moves 0.16 to 0.23 V per unit of ln I_B in strong inversion, and the follower 9.9 and 10.5 uVrms. The wideband figure is what one SAR sample sees, and no row holds it. The trim reads VREF at 27 and 85 °C at code 0, where the slope lies between 10.5 and 11.8 mV over the 60 samples, and picks code 11 (20 samples) or 12 (40). The design notes record the crossings of process, supply and temperature (section 2) and the start at the crossings (section 9.7).
+The noise is an estimate from .noise on the static circuit in the connect phase, since ngspice has no periodic noise analysis. It is worst at code 0 at every corner, with code 31 within 1.4 uVrms of it. The bias source gives most of it through the extractor, which moves VREF by 0.16 to 0.23 V per unit of ln I_B in strong inversion. The wideband figure is what one SAR sample sees, and no row holds it. The trim reads VREF at 27 and 85 °C at code 0, where the slope lies between 12.2 and 13.9 mV over the 60 samples, and picks code 10 (12 samples), 11 (20) or 12 (28). The slow-ramp overshoot of 9.2 % at fast, with the core extracted, has the least margin of the transient rows (3.4 to 4.5 % on the schematic core). The design notes record the crossings of process, supply and temperature (section 2), the start at the crossings (section 9.7) and the supply rejection path by path (section 12).
 
-The main configuration also catches both planted faults of its circuits: the bias capacitor on the wrong node takes the phase margin to 6.6°, and trim bit 3 drawn with four units takes the model's error to 14.7 to 16.2 mV. The core configuration, `signoff run signoff/suivet_core.toml`, passes DRC, LVS and the extraction, catches the planted layout fault, and ends SIGNOFF OPEN. Its one row, the TC after trim, is met by the extracted core in every sample, but signoff holds it open because the bench runs the whole reference and the bias source, start-up and follower are not drawn.
+The main configuration also catches both planted faults of its circuits: the bias capacitor on the wrong node takes the phase margin to 38.7° at fast, and trim bit 3 drawn with four units takes the model's error to 17.6 to 21.0 mV. The core configuration, `signoff run signoff/suivet_core.toml`, passes DRC, LVS and the extraction, catches the planted layout fault, and ends SIGNOFF OPEN. Its one row, the TC after trim, is met by the extracted core in every sample, but signoff holds it open because the bench runs the whole reference and the bias source, start-up and follower are not drawn.
 
-VREF against temperature at five codes (tt schematic) and the power-up transient at code 16 (tt, extracted core) are shown below, both made by `make plots` (tools/plot_curves.py) before the start-up and the mirror reference changed; they were not redrawn, so the power-up curve still shows the timed bleed of the earlier start-up. The short spikes after start are the 1 pF sampling capacitor being connected every 10 us.
+The supply rejection at code 16 from 1 Hz to 1 MHz is shown below (tt, extracted core), with VREF against temperature at five codes (tt schematic) and the power-up transient at code 16 (tt, extracted core), all made by `make plots` (tools/plot_curves.py and tools/plot_datasheet.py) on commit 5c6adf0. The short spikes after start are the 1 pF sampling capacitor being connected every 10 us.
 
+![Supply rejection](doc/psrr.png)
 ![VREF against temperature](doc/vref_temperature.png)
 ![Power-up](doc/powerup.png)
 
@@ -68,11 +72,11 @@ The three loops (bias, amplifier, follower) have their margins at codes 0 and 31
 
 | Loop | Code 0 | Code 31 |
 |---|---|---|
-| bias source | 57.5° | 57.5° |
-| asymmetric amplifier | 69.0° | 58.2° |
-| follower | 67.8° | 65.2° |
+| bias source | 63.7° | 63.7° |
+| asymmetric amplifier | 77.0° | 55.0° |
+| follower | 64.9° | 61.4° |
 
-The core is drawn by a Magic script (layout/suivet_core.tcl) on the kit's device generators, with the trim mirror as one common-centroid array inside a ring of dummies, the amplifier's bias units (input diode, tail and the series-parallel mirror reference) interdigitated in one row of 21, the asymmetric pair common-centroid about its shared source and the extractor's stacks interleaved. It measures 295 um × 224 um (suivet_core.area_um2 = 66 135 um², `signoff run signoff/suivet_core.toml` of commit 50403f1). The picture below is made by `make layout-plot` (tools/plot_layout.py).
+The core is drawn by a Magic script (layout/suivet_core.tcl) on the kit's device generators, with the trim mirror as one common-centroid array inside a ring of dummies, the amplifier's bias units (input diode, tail and the series-parallel mirror reference) interdigitated in one row of 21, the asymmetric pair common-centroid about its shared source and the extractor's stacks interleaved. It measures 302 um × 288 um (suivet_core.area_um2 = 87 070 um², `signoff run signoff/suivet_core.toml` of commit 5c6adf0); the cascodes of the extractor's input units and feeds take a row each beside their devices, the reference leg's cascodes and the cas sink a row beside the trim logic, and the fb device's cascode stands outside the pair's dummies. The picture below is made by `make layout-plot` (tools/plot_layout.py).
 
 ![Core layout](doc/layout.png)
 
