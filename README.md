@@ -62,7 +62,7 @@ The noise is an estimate from .noise on the static circuit in the connect phase,
 
 The main configuration also catches both planted faults of its circuits: the bias capacitor on the wrong node takes the phase margin to 38.7° at fast, and trim bit 3 drawn with four units takes the model's error to 17.6 to 21.0 mV. The core configuration, `signoff run signoff/suivet_core.toml`, passes DRC, LVS and the extraction, catches the planted layout fault, and ends SIGNOFF OPEN. Its one row, the TC after trim, is met by the extracted core in every sample, but signoff holds it open because the bench runs the whole reference and the bias source, start-up and follower are not drawn.
 
-The supply rejection at code 16 from 1 Hz to 1 MHz is shown below (tt, extracted core), with VREF against temperature at five codes (tt schematic) and the power-up transient at code 16 (tt, extracted core), all made by `make plots` (tools/plot_curves.py and tools/plot_datasheet.py) on commit 5c6adf0. The short spikes after start are the 1 pF sampling capacitor being connected every 10 us.
+The supply rejection at codes 0, 16 and 31 from 1 Hz to 1 MHz is shown below (tt, extracted core), with VREF against temperature at five codes (tt schematic) and the power-up transient at code 16 (tt, extracted core), all made by `make plots` (tools/plot_curves.py and tools/plot_datasheet.py) on commit 5c6adf0. The short spikes after start are the 1 pF sampling capacitor being connected every 10 us.
 
 ![Supply rejection](doc/psrr.png)
 ![VREF against temperature](doc/vref_temperature.png)
@@ -119,13 +119,14 @@ The project needs ngspice (45), the SKY130 kit under $PDK_ROOT, Magic and Netgen
 
 ## 6. Run time
 
-The wall time of each bench at tt, one `signoff sim signoff/suivet.toml BENCH --corner tt --samples 0` each with its netlisting and extraction, is listed below. The last three were timed beside one other simulation.
+The wall time of each bench at tt, one `signoff sim signoff/suivet.toml BENCH --corner tt --samples 0` each with its netlisting and extraction, is listed below. The psrr and line benches were timed on commit 5c6adf0 beside the CI run, the others on earlier commits; the last three were timed beside one other simulation. Most of the line bench's time goes to gmin stepping at the points of its sweeps.
 
 | Bench | Wall time at tt |
 |---|---|
 | powerup (1 ms transient) | 36 s |
 | lowstart (600 us transient) | 25 s |
-| psrr (3 codes) | 6.6 s |
+| psrr (3 codes, 1 Hz to 100 kHz) | 15.6 s |
+| line (3 codes, DC sweeps of the supply, core extracted) | 239 s |
 | noise (32 codes, two wideband runs) | 32 s |
 | stability (3 loops, 2 codes) | 9.9 s |
 | tc (one sample) | 14 s |
@@ -134,8 +135,8 @@ The wall time of each bench at tt, one `signoff sim signoff/suivet.toml BENCH --
 | slowramp (2.01 ms transient) | 72 s |
 | powerup_codes (three 1 ms transients) | 100 s |
 
-One whole `signoff run signoff/suivet.toml` of commit 05df968 took 12 min 31 s of wall time and 91.5 min of CPU on 8 cores (spec 689 s, faults 61 s); the new benches and the 20 samples at ss and 1.98 V added about 5 minutes. `make yield` takes about 20 min of wall time on two cores, most of it in the 20 mismatch samples of the model bench.
+One whole `signoff run signoff/suivet.toml` of commit 5c6adf0 took 22 min 35 s of wall time and 154 CPU-min on 8 cores, beside `make yield`. `make yield` took 49 min of wall time on two cores beside other runs, most of it in the 20 mismatch samples of the model bench.
 
 ## 7. CI
 
-`.ci/run` prints its wall time on its last line. On a clean clone of commit 8601f8b on 8 cores, with an empty HOME and a copy of the shared documents beside it, it took 907 s: pytest passed 165 tests, `signoff run signoff/suivet.toml` ended with SIGNOFF PASS (spec 689 s, faults 62 s) and `signoff run signoff/suivet_core.toml` with SIGNOFF OPEN on its TC row only (exit 0). That is 7 s over the 15 minutes aimed at for 8 cores, and within the CI budget of 30 minutes; the 20 samples at ss and 1.98 V, the three-code power-up and the 2 ms slow ramp take most of the added time.
+`.ci/run` prints its wall time on its last line. On a clean clone of commit a88ae8c on 8 cores, with an empty HOME and a copy of the shared documents beside it, it took 1738 s: pytest passed 202 tests, `signoff run signoff/suivet.toml` ended with SIGNOFF PASS (spec 1312 s, faults 96 s) and `signoff run signoff/suivet_core.toml` with SIGNOFF OPEN on its TC row only (exit 0). That is within the CI budget of 30 minutes, with 62 s to spare, and beyond the 15 minutes aimed at for 8 cores; `make plots` ran on two more cores for the first half of it. The line bench's DC sweeps (about 4 minutes a corner with the core extracted), the psrr sweep to 100 kHz and the three-code power-up take most of the time.
