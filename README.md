@@ -139,4 +139,4 @@ One whole `signoff run signoff/suivet.toml` of commit 5c6adf0 took 22 min 35 s o
 
 ## 7. CI
 
-`.ci/run` prints its wall time on its last line. On a clean clone of commit a88ae8c on 8 cores, with an empty HOME and a copy of the shared documents beside it, it took 1738 s: pytest passed 202 tests, `signoff run signoff/suivet.toml` ended with SIGNOFF PASS (spec 1312 s, faults 96 s) and `signoff run signoff/suivet_core.toml` with SIGNOFF OPEN on its TC row only (exit 0). That is within the CI budget of 30 minutes, with 62 s to spare, and beyond the 15 minutes aimed at for 8 cores; `make plots` ran on two more cores for the first half of it. The line bench's DC sweeps (about 4 minutes a corner with the core extracted), the psrr sweep to 100 kHz and the three-code power-up take most of the time.
+`.ci/run` prints its wall time on its last line. On a clean clone of commit a88ae8c on 8 cores, with an empty HOME and a copy of the shared documents beside it, it took 1738 s: pytest passed 202 tests, `signoff run signoff/suivet.toml` ended with SIGNOFF PASS (spec 1312 s, faults 96 s) and `signoff run signoff/suivet_core.toml` with SIGNOFF OPEN on its TC row only (exit 0). That is within the CI budget of 30 minutes, with 62 s to spare, and beyond the 15 minutes aimed at for 8 cores; `make plots` ran on two more cores for the first half of it. The 80 mismatch power-up runs (about 48 CPU-min at 36 s each) and the line bench's DC sweeps (about 4 minutes a corner with the core extracted) take most of the time.
