@@ -14,9 +14,8 @@
 *
 * Every device but the diode XMP3 is a self-cascode: a short, wide lower half
 * on vbp holds the drain of the upper half at a fixed VSD, so neither vdd nor
-* the drain node moves its current. The five lower halves must stay alike,
-* because the core then takes out its own small residue in the legs. A lower
-* half of another size left up to 0.5 %/V of supply error in them.
+* the drain node moves its current. The five lower halves stay alike, so the
+* legs keep one residue of supply error that the core sees alike.
 XMP1    mid_drive  vbp        vdd       vdd sky130_fd_pr__pfet_01v8   W=56    L=14     nf=1 ad=16.24  as=16.24  pd=112.58 ps=112.58 $ 784 um2, its flicker noise sets that of I_B
 XMC1    loop_drive vbp        mid_drive vdd sky130_fd_pr__pfet_01v8   W=8     L=0.2    nf=1 ad=2.32   as=2.32   pd=16.58  ps=16.58  $ lower half, holds XMP1 at 0.22 to 0.34 V
 XMP2    mid_vbn    vbp        vdd       vdd sky130_fd_pr__pfet_01v8   W=56    L=14     nf=1 ad=16.24  as=16.24  pd=112.58 ps=112.58 $ 784 um2, matched to XMP1
@@ -35,12 +34,12 @@ XMC6    ib_buf     vbp        mid_buf   vdd sky130_fd_pr__pfet_01v8   W=8     L=
 * Matched XMN3 and XMN2 hold the sources of the pair equal, so the triode
 * stack carries the difference of the pair's gate-source voltages (about
 * 120 mV). The inversion level and width of XMN3 and XMN2 set the temperature
-* law of I_B. With the self-cascoded mirror, W/L 0.3 at W 6 gave T^0.63,
-* since the old legs' drain voltages no longer take part, and W 4 brings it
-* back to T^0.47. The start-up copies XMN3 and XMW1 at fixed sizes, and
-* larger gates on vbn cost the bias loop more margin than their noise is
-* worth.
-XMN3    loop_drive vbn        left    vss sky130_fd_pr__nfet_01v8     W=4     L=20     nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 80 um2, IC 1.2 to 1.4, W 4 for the temperature law of I_B
+* law of I_B. With the self-cascoded mirror and these triode strings, W 4
+* gives T^0.47 at tt (T^0.43 to T^0.51 over the corners), while W 6 gave
+* T^0.01 and 142 nA at tt. The start-up copies XMN3 and XMW1 at a quarter
+* scale, and larger gates on vbn cost the bias loop more margin than their
+* noise is worth.
+XMN3    loop_drive vbn        left    vss sky130_fd_pr__nfet_01v8     W=4     L=20     nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 80 um2, W 4 for the temperature law of I_B
 XMW1    left       left       vss     vss sky130_fd_pr__nfet_01v8_lvt W=40    L=2      nf=1 ad=11.6   as=11.6   pd=80.58  ps=80.58  $ IC about 0.05, weak inversion for nU_T ln N
 XMN2    vbn        vbn        right   vss sky130_fd_pr__nfet_01v8     W=4     L=20     nf=1 ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 80 um2, matched to XMN3
 
@@ -108,8 +107,11 @@ XMN0c   clamp_b    loop_sense vss     vss sky130_fd_pr__nfet_01v8     W=0.5   L=
 * unstable. None of it returns to vdd, because a capacitor there lifted the
 * clamp gate with every supply swing and set I_B's supply error from 1 kHz to
 * 100 kHz. The MIM part returns to vbn instead: vbn rises by about 1 V when the
-* start-up kicks the source, which lifts the clamp gate most of the way, and
-* vbn holds still once the source runs.
+* start-up kicks the source, which lifts the clamp gate by about 0.4 V, and
+* vbn holds still once the source runs. vbn falls with a dropout of the
+* supply, though, and takes the clamp gate with it: after 2 us at 0 V the
+* source hangs at a few per cent of I_B for 300 to 600 us at tt, and at slow
+* for at least 300 us (design notes, section 12.7).
 XCC     vss        loop_sense vss     vss sky130_fd_pr__nfet_01v8     W=16    L=16     nf=1 ad=4.64   as=4.64   pd=32.58  ps=32.58  $ MOS capacitor, about 1.9 pF, inverted
 XCV     loop_sense vbn                    sky130_fd_pr__cap_mim_m3_1  W=25    L=25                                                         $ 1.3 pF to vbn, a third of the clamp gate's lift
 

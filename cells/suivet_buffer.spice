@@ -8,7 +8,7 @@
 XMNB   ib     ib     vss    vss    sky130_fd_pr__nfet_01v8     W=2        L=2        nf=1       ad=0.58    as=0.58    pd=4.58    ps=4.58    $ 174 to 233 nA diode over the corners, 202 nA at tt
 XMNT1  tail   ib     vss    vss    sky130_fd_pr__nfet_01v8     W=2        L=2        nf=1       ad=0.58    as=0.58    pd=4.58    ps=4.58    $ one unit of the tail, VDS 0.13 V at slow with inp at 0.64 V, 2.8 VDSsat
 XMNT2  tail   ib     vss    vss    sky130_fd_pr__nfet_01v8     W=2        L=2        nf=1       ad=0.58    as=0.58    pd=4.58    ps=4.58    $ as XMNT1
-XMNS1  out    ib     vss    vss    sky130_fd_pr__nfet_01v8     W=2        L=2        nf=1       ad=0.58    as=0.58    pd=4.58    ps=4.58    $ 15 units give 2.6 to 3.6 uA for gm2 of 51.7 to 55.1 uS, 14 give 48 uS at slow
+XMNS1  out    ib     vss    vss    sky130_fd_pr__nfet_01v8     W=2        L=2        nf=1       ad=0.58    as=0.58    pd=4.58    ps=4.58    $ 15 units give 2.7 to 3.6 uA for gm2 of 52.6 to 54.5 uS in the block testbench, 14 gave 48 uS at slow
 XMNS2  out    ib     vss    vss    sky130_fd_pr__nfet_01v8     W=2        L=2        nf=1       ad=0.58    as=0.58    pd=4.58    ps=4.58    $ as XMNS1, own mismatch draw
 XMNS3  out    ib     vss    vss    sky130_fd_pr__nfet_01v8     W=2        L=2        nf=1       ad=0.58    as=0.58    pd=4.58    ps=4.58    $ as XMNS1, own mismatch draw
 XMNS4  out    ib     vss    vss    sky130_fd_pr__nfet_01v8     W=2        L=2        nf=1       ad=0.58    as=0.58    pd=4.58    ps=4.58    $ as XMNS1, own mismatch draw
@@ -46,8 +46,8 @@ XMD    cg     cg     rtail  vss    sky130_fd_pr__nfet_01v8     W=1        L=20  
 XCG    cg     inp                  sky130_fd_pr__cap_mim_m3_1  W=15.71    L=15.71                                                           $ about 0.5 pF
 
 * Mirror load
-XMP1   mirror mirror vdd    vdd    sky130_fd_pr__pfet_01v8     W=11       L=2.75      nf=1       ad=3.19    as=3.19    pd=22.58   ps=22.58   $ weak inversion, 39 to 57 nA/sq
-XMP2   vo1    mirror vdd    vdd    sky130_fd_pr__pfet_01v8     W=11       L=2.75      nf=1       ad=3.19    as=3.19    pd=22.58   ps=22.58   $ weak inversion, 39 to 57 nA/sq, matched to XMP1
+XMP1   mirror mirror vdd    vdd    sky130_fd_pr__pfet_01v8     W=11       L=2.75      nf=1       ad=3.19    as=3.19    pd=22.58   ps=22.58   $ weak inversion, 43 to 59 nA/sq
+XMP2   vo1    mirror vdd    vdd    sky130_fd_pr__pfet_01v8     W=11       L=2.75      nf=1       ad=3.19    as=3.19    pd=22.58   ps=22.58   $ weak inversion, 43 to 59 nA/sq, matched to XMP1
 
 * Cascode keep-alive
 * Matched bleeds on both cascode sources keep XMC1, XMC2 and XMP1 conducting

@@ -1013,6 +1013,12 @@ The items below are not met, not yet built or held open by sign-off.
   to 7.9 dB between 630 and 800 kHz (section 5).
 - The slow-ramp overshoot is 9.2 % at fast with the core extracted, within
   its 10 % but with the least margin of the transient rows.
+- A dropout of the supply to 0 V for 2 us leaves the bias source at a few
+  per cent of its current and VREF near 0.22 V for 300 to 600 us at tt
+  ("Suivet design notes", section 12.7). Dips to 1.3 V and line steps lift
+  VREF by up to 12.7 % and 15.8 %. No row holds these waveforms yet; the
+  supply supervision that resets the reference on a supply fault is not
+  built.
 - The trim sets the TC only. VREF after trim spreads from 0.7521 to
   0.8003 V over the parts of section 4.2.
 - The row tc_trimmed of the core configuration (``signoff run

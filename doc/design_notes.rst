@@ -1787,3 +1787,61 @@ fast, against 195, 195 and 187 before (commit d06c2c5). The model draws
 200 parts a corner from the spread of 20 samples at tt, ten times the
 transistor samples a corner of the sign-off run, and its worst part reaches
 35.3 ppm/°C at fast.
+
+At the six crossings of benches/crossings.toml (`signoff sim
+benches/crossings.toml powerup psrr stability --samples 0`, commit 5c6adf0
+with the core extracted, no mismatch) the rejection is at least 61.1 dB at
+100 Hz, 58.8 dB at 1 kHz and 22.4 dB up to 100 kHz, the power-up overshoot
+at most 5.0 %, and the smallest phase margin 53.6° in the range and 52.9° at
+1.45 V (ss, passives low). The crossings were not run with mismatch.
+
+12.7 Supply waveforms beyond the benches
+----------------------------------------
+
+The circuit of commit 5c6adf0 and that of commit 977709e (the bias source,
+start-up and follower before this section) were run through four supply
+waveforms that no row holds yet, with the core extracted, at code 16, one
+transient each at tt, slow and fast (the power-up deck with its supply
+waveform replaced, run outside the project's benches, no mismatch). The peak is
+VREF's largest excursion above its final value after the event, the error
+is taken 200 us after the supply returns to its value, and for the line step
+the step's error 20 us after each edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Waveform
+     - 977709e (tt / slow / fast)
+     - 5c6adf0 (tt / slow / fast)
+   * - dropout to 0 V for 2 us, 0.1 us edges, peak
+     - +47 / +61 / +99 %
+     - +28 / +19 / +46 %
+   * - the same, error 200 us after the return
+     - 0.000 / 0.000 / 0.000 %
+     - 70 / 66 / 0.005 %, VREF near 0.22 to 0.26 V
+   * - dip to 1.3 V for 20 us, 1 us edges, peak
+     - +26.8 / +1.3 / +39.6 %
+     - +12.7 / +3.5 / +10.2 %
+   * - ramp to 1.0 V held 300 us, then to the supply, peak
+     - +3.7 / +3.6 / +32.2 %
+     - +3.7 / +3.8 / +15.8 %
+   * - line step 1.62 to 1.98 V and back, 1 us edges, peak
+     - 29.6 / 31.3 / 27.1 %
+     - 15.6 / 14.4 / 15.8 %
+   * - the same, error 20 us after each edge
+     - 9.5 / 9.8 / 8.6 %
+     - 0.66 / 0.74 / 0.55 %
+
+Every waveform but the dropout improved. The dropout regressed: with no
+capacitor to vdd the clamp gate no longer rises with the returning supply,
+and XCV, now on vbn, follows vbn down while the supply is at 0 V. At tt and
+slow the bias source then hangs at a few per cent of I_B with the start-up's
+sense reading a live current, ok and run stay high, and VREF sits near
+0.22 V. At tt it is still there 300 us after the return and has recovered
+600 us after it; slow was run only to 300 us after the return. Returning XCV to vss instead of
+vbn was tried and hangs as well (clamp gate 0.45 V at tt). The supervision
+of the supply-good detector, which resets every state node when the supply
+falls, is the fix, and is listed in signoff/pending; none of these
+waveforms is yet a row, and the peaks above 10 % miss the limits that the
+supervision's rows will set.
