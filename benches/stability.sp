@@ -1,4 +1,4 @@
-* Suivet loop stability, Tian probe in each loop, codes 0 and 31
+* Suivet loop stability, Tian probe in each loop, codes 0, 26, 27 and 31
 * ============================================================================
 * stability.sp           Loop gain of the bias, amplifier and follower loops
 * ============================================================================
@@ -56,7 +56,8 @@ vconn  pconn  0  dc {vdd}
 * long enough for the start-up's release timer to expire.
 optran 1 1 1 0.5u 400u 0
 
-foreach code 0 31
+* the amplifier and the follower have their least margins at codes 26 and 27
+foreach code 0 26 27 31
   alterparam code = $code
   reset
   op

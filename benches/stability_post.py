@@ -14,7 +14,7 @@ from suivet.measure import MeasureError, phase_margin_deg, tian_loop_gain  # noq
 from suivet.operating import live_or_exit  # noqa: E402
 
 LOOPS = ["bias", "core", "buffer"]
-CODES = [0, 31]
+CODES = [0, 26, 27, 31]
 
 
 def read_run(path):
