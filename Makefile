@@ -59,7 +59,7 @@ trim-table: $(STAMP)
 	$(PYTHON) tools/make_trim_table.py
 
 # every bench once at each crossing, outside CI; figures in build/crossings
-CROSSINGS := ss_cold_low ff_hot_low ss_hot_low ff_cold_high ff_passives_high ss_passives_low
+CROSSINGS := ss_cold_low ff_hot_low ff_cold_low ss_hot_low ff_cold_high ff_passives_high ss_passives_low
 
 crossings: $(STAMP) layout model
 	@mkdir -p build/crossings; status=0; \

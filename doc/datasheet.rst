@@ -8,7 +8,7 @@ Suivet datasheet
 Suivet is a voltage reference of about 0.76 V for the ECG front end of a
 wearable patch on SKY130. It contains no resistor and is built from
 nfet_01v8, nfet_01v8_lvt and pfet_01v8 only. It runs from 1.62 to 1.98 V and
-draws 6.22 uA at 1.8 V and 27 °C.
+draws 6.24 uA at 1.8 V and 27 °C.
 
 The output is the threshold voltage of an nfet_01v8 plus a weighted PTAT
 term::
@@ -47,13 +47,11 @@ follower's output device off until the bias is up, and releases the follower
 43 to 60 us later through a timer that follows the bias current, not the
 supply. A supply dip that collapses the bias runs the sequence again.
 
-The electrical characteristics of section 3, the supply-rejection and
-power-up curves of section 5 and the application notes on supply and
-power-up come from the sign-off run of commit 5c6adf0, after the supply
-paths were cut. The per-corner TC of section 4, the temperature and noise
-curves and the model's terms per corner of section 7 come from the earlier
-runs named there, before the bias source, the follower and the core's
-cascodes changed, and were not rerun for this datasheet.
+The electrical characteristics, the TC spread, the curves, the model's terms
+and agreement and the application notes come from the sign-off run and
+``make plots`` of commit 1d5695a, whose follower has the replica-biased zero
+resistor. The trim yield of section 6.1 comes from ``make yield`` on commit
+5c6adf0, before that change, which moved VREF by less than 2 uV.
 
 2. Pins
 =======
@@ -69,7 +67,7 @@ The pins of the top cell, suivet, are listed below in netlist order.
      - Function
    * - vdd
      - supply
-     - 1.62 to 1.98 V
+     - 1.62 to 1.98 V, ramped from 0 V in 10 us or longer
    * - vss
      - supply
      - ground
@@ -93,9 +91,10 @@ connect phase of the switched load. A source of "extracted" means that the
 core is simulated from its extracted layout and the bias source, start-up
 and follower as schematics.
 
-The figures come from ``signoff run signoff/suivet.toml`` of commit 5c6adf0,
+The figures come from ``signoff run signoff/suivet.toml`` of commit 1d5695a,
 with the core extracted, and the core's area from ``signoff run
-signoff/suivet_core.toml`` of the same commit. The figures are listed below.
+signoff/suivet_core.toml`` of commit 5c6adf0, whose layout is the same. The
+figures are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -116,7 +115,7 @@ signoff/suivet_core.toml`` of the same commit. The figures are listed below.
      - 0.7761
      - V
      - extracted
-     - ``signoff run signoff/suivet.toml``, 5c6adf0
+     - ``signoff run signoff/suivet.toml``, 1d5695a
    * - VREF with mismatch
      - code 16, 60 samples
      - 0.7210
@@ -124,7 +123,7 @@ signoff/suivet_core.toml`` of the same commit. The figures are listed below.
      - 0.7859
      - V
      - extracted
-     - ``signoff run signoff/suivet.toml``, 5c6adf0
+     - ``signoff run signoff/suivet.toml``, 1d5695a
    * - TC after trim
      - box, −20 to 85 °C, 60 samples
      - 16.9
@@ -132,7 +131,7 @@ signoff/suivet_core.toml`` of the same commit. The figures are listed below.
      - 27.8
      - ppm/°C
      - extracted
-     - ``signoff run signoff/suivet.toml``, 5c6adf0
+     - ``signoff run signoff/suivet.toml``, 1d5695a
    * - TC at code 16, untrimmed
      - box, −20 to 85 °C, 60 samples
      - 63.9
@@ -140,7 +139,7 @@ signoff/suivet_core.toml`` of the same commit. The figures are listed below.
      - 96.2
      - ppm/°C
      - extracted
-     - ``signoff run signoff/suivet.toml``, 5c6adf0
+     - ``signoff run signoff/suivet.toml``, 1d5695a
    * - TC at code 0, untrimmed
      - box, −20 to 85 °C, 60 samples
      - 218.7
@@ -148,7 +147,7 @@ signoff/suivet_core.toml`` of the same commit. The figures are listed below.
      - 240.4
      - ppm/°C
      - extracted
-     - ``signoff run signoff/suivet.toml``, 5c6adf0
+     - ``signoff run signoff/suivet.toml``, 1d5695a
    * - PSRR at 100 Hz
      - worst of codes 0, 16 and 31
      - 67.7
@@ -156,23 +155,23 @@ signoff/suivet_core.toml`` of the same commit. The figures are listed below.
      - 72.5
      - dB
      - extracted
-     - ``signoff run signoff/suivet.toml``, 5c6adf0
+     - ``signoff run signoff/suivet.toml``, 1d5695a
    * - PSRR at 1 kHz
      - worst of codes 0, 16 and 31
-     - 61.4
-     - 69.9
-     - 69.9
+     - 61.2
+     - 70.6
+     - 70.6
      - dB
      - extracted
-     - ``signoff run signoff/suivet.toml``, 5c6adf0
+     - ``signoff run signoff/suivet.toml``, 1d5695a
    * - Least PSRR up to 100 kHz
      - 1 Hz to 100 kHz, worst of codes 0, 16 and 31
-     - 21.5
-     - 24.5
-     - 24.8
+     - 21.2
+     - 23.9
+     - 24.7
      - dB
      - extracted
-     - ``signoff run signoff/suivet.toml``, 5c6adf0
+     - ``signoff run signoff/suivet.toml``, 1d5695a
    * - Line regulation
      - 1.62 to 1.98 V at 27 °C, worst of codes 0, 16 and 31, magnitude
      - 0.23
@@ -180,7 +179,7 @@ signoff/suivet_core.toml`` of the same commit. The figures are listed below.
      - 0.27
      - mV/V
      - extracted
-     - ``signoff run signoff/suivet.toml``, 5c6adf0
+     - ``signoff run signoff/suivet.toml``, 1d5695a
    * - Noise, 0.1 to 10 Hz
      - worst of the 32 codes (code 0), estimate from .noise
      - 36.0
@@ -188,23 +187,23 @@ signoff/suivet_core.toml`` of the same commit. The figures are listed below.
      - 40.6
      - uVrms
      - extracted
-     - ``signoff run signoff/suivet.toml``, 5c6adf0
+     - ``signoff run signoff/suivet.toml``, 1d5695a
    * - Wideband noise
      - 0.1 Hz to 10 MHz, worst of codes 16 and 31, estimate from .noise
-     - 423
-     - 477
-     - 542
+     - 406
+     - 465
+     - 536
      - uVrms
      - extracted
-     - ``signoff run signoff/suivet.toml``, 5c6adf0
+     - ``signoff run signoff/suivet.toml``, 1d5695a
    * - Supply current
      - code 16, settled, tt only
      -
-     - 6.22
+     - 6.24
      -
      - uA
      - extracted
-     - ``signoff run signoff/suivet.toml``, 5c6adf0
+     - ``signoff run signoff/suivet.toml``, 1d5695a
    * - Start-up error
      - code 16, 200 us after a 10 us supply ramp
      -
@@ -212,7 +211,7 @@ signoff/suivet_core.toml`` of the same commit. The figures are listed below.
      - 0.005
      - %
      - extracted
-     - ``signoff run signoff/suivet.toml``, 5c6adf0
+     - ``signoff run signoff/suivet.toml``, 1d5695a
    * - Start-up error at 100 us
      - code 16, 100 us after a 10 us supply ramp
      -
@@ -220,7 +219,7 @@ signoff/suivet_core.toml`` of the same commit. The figures are listed below.
      - 0.053
      - %
      - extracted
-     - ``signoff run signoff/suivet.toml``, 5c6adf0
+     - ``signoff run signoff/suivet.toml``, 1d5695a
    * - Start-up error with mismatch
      - as above at 200 us, 60 samples
      -
@@ -228,7 +227,7 @@ signoff/suivet_core.toml`` of the same commit. The figures are listed below.
      - 0.006
      - %
      - extracted
-     - ``signoff run signoff/suivet.toml``, 5c6adf0
+     - ``signoff run signoff/suivet.toml``, 1d5695a
    * - Start-up error, slow at 1.98 V
      - code 16, 200 us after the ramp, 20 samples
      -
@@ -236,71 +235,79 @@ signoff/suivet_core.toml`` of the same commit. The figures are listed below.
      - 0.007
      - %
      - extracted
-     - ``signoff run signoff/suivet.toml``, 5c6adf0
+     - ``signoff run signoff/suivet.toml``, 1d5695a
    * - Start-up error from a low bias current
      - 200 us after a held low current is let go
      -
      - 3.1e-4
-     - 3.1e-4
+     - 3.7e-4
      - %
      - extracted
-     - ``signoff run signoff/suivet.toml``, 5c6adf0
+     - ``signoff run signoff/suivet.toml``, 1d5695a
    * - Power-up overshoot
      - code 16, peak above the final value
      - 3.0
      - 3.0
-     - 3.7
+     - 3.5
      - %
      - extracted
-     - ``signoff run signoff/suivet.toml``, 5c6adf0
+     - ``signoff run signoff/suivet.toml``, 1d5695a
    * - Power-up overshoot, three codes
      - worst of codes 0, 16 and 31
      - 3.1
      - 3.1
-     - 3.8
+     - 3.7
      - %
      - extracted
-     - ``signoff run signoff/suivet.toml``, 5c6adf0
+     - ``signoff run signoff/suivet.toml``, 1d5695a
    * - Power-up overshoot with mismatch
      - code 16, 60 samples
-     - 3.0
+     - 2.7
      -
-     - 6.7
+     - 6.9
      - %
      - extracted
-     - ``signoff run signoff/suivet.toml``, 5c6adf0
+     - ``signoff run signoff/suivet.toml``, 1d5695a
    * - Brown-out overshoot
      - dip to 0.9 V for 50 us, 1 us edges
-     - 3.8
+     - 3.3
      - 3.9
      - 4.1
      - %
      - extracted
-     - ``signoff run signoff/suivet.toml``, 5c6adf0
+     - ``signoff run signoff/suivet.toml``, 1d5695a
    * - Slow-ramp overshoot
      - 0 to vdd in 1 ms
+     - 2.9
      - 3.4
-     - 3.5
-     - 9.2
+     - 9.1
      - %
      - extracted
-     - ``signoff run signoff/suivet.toml``, 5c6adf0
+     - ``signoff run signoff/suivet.toml``, 1d5695a
    * - Phase margin
-     - every loop, codes 0 and 31, 6 pF on vref
-     - 54.7
-     - 55.0
+     - every loop, codes 0, 26, 27 and 31, 6 pF on vref
+     - 53.8
+     - 54.2
      -
      - °
      - extracted
-     - ``signoff run signoff/suivet.toml``, 5c6adf0
+     - ``signoff run signoff/suivet.toml``, 1d5695a
+   * - Phase margin at the crossings
+     - as above, 1.62 and 1.98 V with −20 and 85 °C at each corner
+     - 52.9
+     -
+     -
+     - °
+     - extracted
+     - ``signoff run signoff/suivet.toml``, 1d5695a
    * - Phase margin at 1.45 V
-     - every loop, codes 0 and 31, 6 pF on vref
-     - 54.6
+     - as above, 1.45 V
+     - 53.7
      -
      -
      - °
      - extracted
-     - ``signoff run signoff/suivet.toml``, 5c6adf0
+     - ``signoff run signoff/suivet.toml``, 1d5695a
    * - Core area
      - suivet_core, 302 um × 288 um
      -
@@ -316,7 +323,7 @@ signoff/suivet_core.toml`` of the same commit. The figures are listed below.
      - 0.303
      - mV
      - model against extracted
-     - ``signoff run signoff/suivet.toml``, 5c6adf0
+     - ``signoff run signoff/suivet.toml``, 1d5695a
 
 ngspice has no periodic noise analysis, so both noise rows are estimates from
 .noise on the static circuit in the connect phase. The wideband figure is
@@ -324,23 +331,36 @@ what one sample of a SAR converter sees. The line regulation is simulated
 at 27 °C at each process corner, as its row states.
 
 The margins of the three loops at tt, from the same run, are listed below.
+Over the corners and the crossings of the supply and temperature ranges the
+least margins, all at ff, 1.62 V, −20 °C, are 56.5° for the bias source,
+52.9° for the amplifier (code 26) and 61.0° for the follower (code 27). On
+the schematic core the follower keeps at least 58.9° there (``signoff sim
+signoff/suivet.toml stability --samples 0 --schematic``, 1d5695a).
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 30 30
+   :widths: 28 18 18 18 18
 
    * - Loop
      - Code 0
+     - Code 26
+     - Code 27
      - Code 31
    * - Bias source
      - 63.7°
      - 63.7°
+     - 63.7°
+     - 63.7°
    * - Asymmetric amplifier
      - 77.0°
+     - 54.2°
+     - 54.3°
      - 55.0°
    * - Follower
+     - 68.0°
+     - 64.7°
+     - 64.7°
      - 64.9°
-     - 61.4°
 
 The limits that sign-off holds these figures to are listed below. The rows
 of supply rejection above 100 Hz, line regulation and overshoot are the
@@ -403,7 +423,7 @@ swept by the bench. The static circuit is simulated with the core extracted.
 ---------------------------
 
 The spread over tt, slow and fast with 20 samples each (60 parts) is listed
-below, from ``signoff run signoff/suivet.toml`` of commit 5c6adf0.
+below, from ``signoff run signoff/suivet.toml`` of commit 1d5695a.
 
 .. list-table::
    :header-rows: 1
@@ -442,7 +462,7 @@ to 13.9 mV leaves about 11 mV to spare below and 14 mV above. At tt the trim tab
 
 The three corners were run again one after another with
 ``signoff sim signoff/suivet.toml tc --corner CORNER --samples 20 -j 2 --out
-build/plots/tc_CORNER`` on commit 5c6adf0. These runs are the ones that
+build/plots/tc_CORNER`` on commit 1d5695a. These runs are the ones that
 ``make plots`` (tools/plot_datasheet.py) makes. Their extremes over the 60
 parts equal those of section 4.1 to the printed digit. The figures of each
 corner are listed below.
@@ -456,7 +476,7 @@ corner are listed below.
      - slow
      - fast
    * - TC at code 0 (ppm/°C)
-     - 225.9 to 238.4
+     - 225.9 to 238.5
      - 228.0 to 240.4
      - 218.7 to 231.2
    * - TC at code 16 (ppm/°C)
@@ -469,7 +489,7 @@ corner are listed below.
      - 16.9 to 27.8
    * - Slope at code 0, 27 to 85 °C (mV)
      - 13.04 to 13.44
-     - 13.45 to 13.86
+     - 13.46 to 13.86
      - 12.24 to 12.63
    * - Trimmed code (parts)
      - 11 (12), 12 (8)
@@ -491,14 +511,14 @@ its code-0 slope down by about 0.9 mV, so its parts trim one code lower.
 
    VREF against temperature at codes 0, 8, 16, 24 and 31, static circuit at
    tt and 1.8 V, schematic, from ``make plots`` (tools/plot_curves.py) on
-   commit 5c6adf0.
+   commit 1d5695a.
 
 .. figure:: tc_trim.png
    :alt: Box TC at code 0, code 16 and after trim, each sample and corner
 
    Box TC at code 0, at code 16 and after trim for each of 20 mismatch
    samples at tt, slow and fast, extracted core, from the tc runs of
-   ``make plots`` (tools/plot_datasheet.py) on commit 5c6adf0.
+   ``make plots`` (tools/plot_datasheet.py) on commit 1d5695a.
 
 .. figure:: psrr.png
    :alt: PSRR against frequency at codes 0, 16 and 31
@@ -506,10 +526,10 @@ its code-0 slope down by about 0.9 mV, so its parts trim one code lower.
    PSRR from 1 Hz to 1 MHz at codes 0, 16 and 31, tt, extracted core, from
    ``make plots`` (tools/plot_datasheet.py). The AC deck is the psrr deck of
    ``signoff sim signoff/suivet.toml psrr --corner tt --samples 0`` with a
-   wider sweep, on commit 5c6adf0. It gives 77.7, 72.5 and 74.0 dB at
-   100 Hz, the bench's own figures, 69.9 to 74.6 dB at 1 kHz, 35.2 to
-   37.6 dB at 10 kHz and 24.5 to 27.5 dB at 100 kHz. Above that it falls to
-   7.3 to 7.9 dB between 630 and 800 kHz and is 8.5 to 8.9 dB at 1 MHz.
+   wider sweep, on commit 1d5695a. It gives 77.7, 72.5 and 74.0 dB at
+   100 Hz, the bench's own figures, 70.6 to 75.4 dB at 1 kHz, 35.2 to
+   37.5 dB at 10 kHz and 23.9 to 27.0 dB at 100 kHz. Above that it falls to
+   its least, 6.8 to 7.0 dB, between 794 kHz and 1 MHz.
 
 .. figure:: noise_density.png
    :alt: Output noise density at codes 16 and 31
@@ -519,13 +539,13 @@ its code-0 slope down by about 0.9 mV, so its parts trim one code lower.
    deck and run as the PSRR curve. Flicker noise dominates up to about
    100 Hz (16.7 and 16.8 uV/√Hz at 1 Hz), and a floor of about 1.4 uV/√Hz
    holds up to 10 kHz. Integrated from 0.1 to 10 Hz the curves give 36.3
-   and 36.4 uVrms, and from 0.1 Hz to 1 MHz 440 and 463 uVrms.
+   and 36.4 uVrms, and from 0.1 Hz to 1 MHz 424 and 446 uVrms.
 
 .. figure:: powerup.png
    :alt: VREF during power-up at code 16
 
    Power-up at code 16, tt, supply ramp of 10 us, extracted core, from
-   ``make plots`` (tools/plot_curves.py) on commit 5c6adf0, which runs
+   ``make plots`` (tools/plot_curves.py) on commit 1d5695a, which runs
    ``signoff sim signoff/suivet.toml powerup --corner tt --samples 0``. The
    short downward spikes are the 1 pF sampling capacitor, connected every
    10 us (section 8.2).
@@ -567,8 +587,8 @@ falls with every code, from 13.20 mV at code 0 to −12.37 mV at code 31. The
 target of 1.670 mV is the 27 to 85 °C slope of the box optimum found at code
 11.46, not zero, because the residual curvature makes the best box slightly
 rising. The accepted code-0 slopes are therefore 0.93 to 27.62 mV. As an
-example, tt sample 1 of the sign-off run of commit 5c6adf0 read 0.859336 V at
-27 °C and 0.872643 V at 85 °C, a slope of 13.31 mV, and was trimmed to code
+example, tt sample 1 of the sign-off run of commit 1d5695a read 0.859336 V at
+27 °C and 0.872645 V at 85 °C, a slope of 13.31 mV, and was trimmed to code
 12 with 21.1 ppm/°C.
 
 Every refusal raises ``suivet.trim.TrimError``, a ValueError, with a
@@ -726,16 +746,16 @@ blocks and what each gives are listed below.
 The code law is fitted at codes 0 and 31 only and counts binary units, so a
 bit drawn with the wrong number of units shows at the trimmed code. The
 planted fault of bit 3 drawn with four units moves the model's error at the
-trimmed code to 13.5 to 15.0 mV over the three corners in ``signoff run
-signoff/suivet.toml`` of commit dc8a726, against the 1 mV limit, so the
+trimmed code to 17.6 to 21.0 mV over the three corners in ``signoff run
+signoff/suivet.toml`` of commit 1d5695a, against the 1 mV limit, so the
 fault is caught.
 
 7.3 Terms per corner
 --------------------
 
-The main terms of the three corners are listed below, from the model bench
-runs of ``make yield`` on commit d06c2c5. "Suivet trim yield on the model",
-section 5, lists every term.
+The main terms of the three corners are listed below, as the model bench
+fitted them in ``signoff run signoff/suivet.toml`` of commit 1d5695a. The
+supply terms are taken about each corner's own supply.
 
 .. list-table::
    :header-rows: 1
@@ -748,114 +768,114 @@ section 5, lists every term.
      - fast
    * - vth0
      - extractor output at 27 °C (V)
-     - 1.011
-     - 1.014
-     - 1.007
+     - 1.001
+     - 1.012
+     - 0.9892
    * - vth1
      - its slope (V/°C)
-     - 0.0008539
-     - 0.0008504
-     - 0.0008548
+     - 0.0007945
+     - 0.0007992
+     - 0.0007883
    * - dvt0
      - pair offset ΔVT at 27 °C (V)
-     - -0.09253
-     - -0.08953
-     - -0.1042
+     - -0.1219
+     - -0.126
+     - -0.1204
    * - nf0
      - slope factor, fb device
-     - 1.261
-     - 1.259
-     - 1.254
+     - 1.27
+     - 1.264
+     - 1.274
    * - na0
      - slope factor, vth device
-     - 1.208
-     - 1.213
-     - 1.206
+     - 1.299
+     - 1.31
+     - 1.291
    * - isf0
      - specific current, fb device (A)
-     - 2.408e-06
-     - 2.219e-06
-     - 2.146e-06
+     - 1.025e-06
+     - 8.68e-07
+     - 1.152e-06
    * - isa0
      - specific current, vth device (A)
-     - 3.872e-08
-     - 3.783e-08
-     - 4.038e-08
+     - 5.129e-08
+     - 5.148e-08
+     - 5.158e-08
    * - u0
      - mirror unit current at 27 °C (A)
-     - 6.618e-09
-     - 5.983e-09
-     - 7.214e-09
+     - 6.323e-09
+     - 5.937e-09
+     - 6.704e-09
    * - xu
      - its temperature exponent
-     - 0.4428
-     - 0.5667
-     - 0.372
+     - 0.5357
+     - 0.5685
+     - 0.5058
    * - nt0
      - tail in units at 27 °C
-     - 54.28
-     - 54.82
-     - 53.47
+     - 56.59
+     - 56.57
+     - 56.54
    * - lam0
      - tail modulation (1/V)
-     - 0.1002
-     - 0.102
-     - 0.09862
+     - 0.09998
+     - 0.1012
+     - 0.09877
    * - off0
      - follower offset at 27 °C (V)
-     - 8.684e-05
-     - 8.005e-05
-     - 9.563e-05
+     - 1.875e-05
+     - 1.902e-05
+     - 2.013e-05
    * - kv
      - supply term of vth (V/V)
-     - 0.03645
-     - 0.03499
-     - 0.03802
+     - 0.000562
+     - 0.0004143
+     - 0.0007408
    * - kd
      - supply term of the pair (V/V)
-     - -0.0101
-     - -0.009758
-     - -0.0106
+     - -0.0004858
+     - -0.0005658
+     - -0.0004392
    * - ku
      - supply term of the bias current (1/V)
-     - 0.004205
-     - 0.001834
-     - 0.005727
+     - 2.855e-05
+     - -0.0007266
+     - 0.0006249
    * - kn
      - supply term of the tail ratio (1/V)
-     - -0.1254
-     - -0.1184
-     - -0.1388
+     - 0.001314
+     - 0.00219
+     - 0.0006454
    * - rdc
      - output resistance at DC (Ω)
-     - 98.05
-     - 111.1
-     - 90.13
+     - 14.67
+     - 14.86
+     - 15.78
    * - fzero
      - impedance zero fz (Hz)
-     - 1761
-     - 1786
-     - 1892
+     - 209.5
+     - 179.5
+     - 271
    * - fpole
      - impedance pole fp (Hz)
-     - 4.194e+05
-     - 4.404e+05
-     - 4.753e+05
+     - 4.349e+05
+     - 3.811e+05
+     - 5.071e+05
    * - white
      - white noise (V²/Hz)
-     - 1.771e-12
-     - 1.43e-12
-     - 2.306e-12
+     - 1.714e-12
+     - 1.407e-12
+     - 2.204e-12
    * - flicker
      - 1/f noise at 1 Hz (V²/Hz)
-     - 3.061e-10
-     - 2.692e-10
-     - 3.626e-10
+     - 2.917e-10
+     - 2.632e-10
+     - 3.396e-10
    * - idd
      - supply current (A)
-     - 6.21e-06
-     - 5.291e-06
-     - 7.222e-06
+     - 6.166e-06
+     - 5.33e-06
+     - 7.121e-06
 
 7.4 Agreement
 -------------
@@ -866,7 +886,9 @@ readings at 27 and 85 °C. The largest difference of VREF over the eight box
 temperatures is the row model_agreement, with a limit of 1 mV. The supply
 term is compared as the change of VREF from the corner's supply to 1.62 and
 to 1.98 V at 27 °C, the impedance at 1 kHz and the noise density at 1 Hz
-and 10 kHz at the corner's temperature, all with the bench's load.
+and 10 kHz at the corner's temperature, all with the bench's load. The
+figures are from the model bench of ``signoff run signoff/suivet.toml`` of
+commit 1d5695a.
 
 .. list-table::
    :header-rows: 1
@@ -877,41 +899,41 @@ and 10 kHz at the corner's temperature, all with the bench's load.
      - slow
      - fast
    * - Trimmed code
-     - 13
-     - 13
+     - 11
      - 12
+     - 10
    * - Largest difference of VREF, −20 to 85 °C (mV)
-     - 0.254
-     - 0.098
-     - 0.312
+     - 0.280
+     - 0.303
+     - 0.258
    * - Supply term error, 1.62 and 1.98 V (mV)
-     - 0.131
-     - 0.107
-     - 0.352
+     - 0.022
+     - 0.099
+     - 0.034
    * - Output impedance at 1 kHz, transistors (Ω)
-     - 113.1
-     - 129.5
-     - 102.0
+     - 73.6
+     - 86.0
+     - 62.8
    * - Output impedance at 1 kHz, model (Ω)
-     - 112.8
-     - 127.4
-     - 102.0
+     - 71.5
+     - 84.1
+     - 60.3
    * - Noise at 1 Hz, transistors (nV/√Hz)
-     - 17091
-     - 16016
-     - 18637
+     - 16843
+     - 15957
+     - 18227
    * - Noise at 1 Hz, model (nV/√Hz)
-     - 17546
-     - 16452
-     - 19104
+     - 17128
+     - 16266
+     - 18487
    * - Noise at 10 kHz, transistors (nV/√Hz)
-     - 1319
-     - 1179
-     - 1512
+     - 1340
+     - 1215
+     - 1517
    * - Noise at 10 kHz, model (nV/√Hz)
-     - 1343
-     - 1207
-     - 1531
+     - 1320
+     - 1197
+     - 1496
 
 The curves of VREF over temperature at the trimmed code, model and
 transistors, are shown below for the three corners.
@@ -922,12 +944,13 @@ transistors, are shown below for the three corners.
    VREF against temperature at each corner's trimmed code, whole circuit on
    transistors (points, core extracted) and model (lines), from the model
    bench runs ``signoff sim signoff/suivet.toml model --corner C --samples 0``
-   on commit 5c6adf0, drawn by tools/plot_datasheet.py.
+   on commit 1d5695a, drawn by tools/plot_datasheet.py.
 
 Over the 20 mismatch samples of tt, each with its own fit, the model bench
-gives 0.18 to 0.56 mV (``make yield`` on commit d06c2c5). The model keeps binary weights, while a sample's
-bits carry their own mismatch (section 6.1), so these samples show what the
-model leaves out, and no row holds them.
+gives 0.177 to 0.753 mV ("Suivet trim yield on the model", section 4, from
+``make yield`` on commit 5c6adf0). The model keeps binary weights, while a
+sample's bits carry their own mismatch (section 6.1), so these samples show
+what the model leaves out, and no row holds them.
 
 8. Application notes
 ====================
@@ -950,22 +973,24 @@ are set with 6 pF on vref.
 Each connection of the discharged 1 pF capacitor shares the charge of the
 hold capacitor, so VREF steps down by nearly VREF/6 at the start of every
 connect phase, and the follower restores it within the phase. In the
-power-up run of section 5 (tt, code 16, extracted core) every connection
-from 500 us on pulls VREF from 0.7287 to 0.6158 V, a step of 113 mV. VREF
-then rises to a peak of 0.7395 V and is within 0.1 mV of its end value
-2.7 us after the connection. At the end of the phase it lies 26 uV above the
-static value of 0.72871 V (0.15 LSB of 12 bits), and the excess decays in
-the discharge phase that follows. A converter that samples VREF earlier in
-the phase, or a faster clock, sees a larger error.
+power-up record of the sign-off run of commit 1d5695a (tt, code 16,
+extracted core) every connection from 500 us on pulls VREF from 0.7563 to
+0.6452 V, a step of 111 mV. VREF then rises to a peak of 0.7790 V and is
+within 0.1 mV of its end value 2.96 us after the connection. At the end of
+the phase it lies 39 uV above the static value of 0.75624 V (0.21 LSB of
+12 bits) from the psrr bench of the same run, and the excess decays in the
+discharge phase that follows. The value to use is therefore the one at the
+end of the connect phase. A converter that samples VREF earlier in the
+phase, or a faster clock, sees a larger error.
 
 8.3 Supply
 ----------
 
 The supply may lie anywhere from 1.62 to 1.98 V. The benches feed it through
-10 Ω. PSRR is at least 67.7 dB at 100 Hz and 61.4 dB at 1 kHz at every
+10 Ω. PSRR is at least 67.7 dB at 100 Hz and 61.2 dB at 1 kHz at every
 corner and at codes 0, 16 and 31, so 10 mV of ripple at 100 Hz gives about
 4 uV at vref. Above 1 kHz the rejection falls with the follower's and the
-bias loop's gain, to 21.5 dB at worst up to 100 kHz (slow, near 100 kHz).
+bias loop's gain, to 21.2 dB at worst up to 100 kHz (slow, near 100 kHz).
 The line regulation is at most 0.27 mV/V from 1.62 to 1.98 V at 27 °C.
 Above 100 kHz no row holds the rejection, so the supply should still be
 quiet at the 100 kHz sampling clock and its harmonics.
@@ -987,11 +1012,15 @@ The trim code should be valid when the supply ramps. In the benches vdd
 ramps from 0 V in 10 us. The start-up then kicks the bias source, ties the
 amplifier's output to vss and holds the follower off until the bias current
 is up, and releases the follower 43 to 60 us later. VREF stays at most
-6.7 % above its final value over 60 parts and 3.8 % at codes 0, 16 and 31,
+6.9 % above its final value over 60 parts and 3.7 % at codes 0, 16 and 31,
 and is within 0.06 % of it 100 us after the start of the ramp (sign-off run
-of commit 5c6adf0), so the converter should not use it earlier than
+of commit 1d5695a), so the converter should not use it earlier than
 100 us. A dip of the supply to 0.9 V for 50 us lifts VREF by at most 4.1 %,
-and a 1 ms ramp by at most 9.2 % (fast).
+and a 1 ms ramp by at most 9.1 % (fast).
+
+The start-up figures hold for a supply ramp of 10 us from 0 V. A faster ramp
+can let the bias current fall back after the kick, and with a 1 us ramp VREF
+fails the 200 us start at tt. The supply must ramp in 10 us or longer.
 
 9. Known limits
 ===============
@@ -1000,25 +1029,30 @@ The items below are not met, not yet built or held open by sign-off.
 
 - The stretch row of noise (20 uVrms from 0.1 to 10 Hz) is missed, at
   40.6 uVrms in the worst case (fast, code 0, sign-off run of commit
-  5c6adf0). The extractor in strong inversion moves VREF by 0.16 to 0.23 V
+  1d5695a). The extractor in strong inversion moves VREF by 0.16 to 0.23 V
   per unit of ln I_B, so the bias source gives most of it. Its devices cannot grow further
   without losing the bias loop's margin or the start, as "Suivet design
   notes", section 1.13, records.
-- The wideband noise is 423 to 542 uVrms from 0.1 Hz to 10 MHz, 2.3 to 2.9
+- The wideband noise is 406 to 536 uVrms from 0.1 Hz to 10 MHz, 2.2 to 2.9
   LSB of a 12-bit converter whose full scale is VREF (185 uV at 0.7563 V).
   No row of the specification holds it, and this design has no fix for it. The
   specification names a chopped follower for lower flicker noise as later
   work.
-- Above 100 kHz no row holds the supply rejection. At tt it falls to 7.3
-  to 7.9 dB between 630 and 800 kHz (section 5).
-- The slow-ramp overshoot is 9.2 % at fast with the core extracted, within
+- Above 100 kHz no row holds the supply rejection. At tt it falls to 6.8
+  to 7.0 dB between 794 kHz and 1 MHz (section 5).
+- The slow-ramp overshoot is 9.1 % at fast with the core extracted, within
   its 10 % but with the least margin of the transient rows.
+- At the crossing of ss, 1.62 V and −20 °C with the passives low, VREF
+  peaks 10.96 % above its final value at code 0 during power-up, over the
+  10 % of the project's row ("Suivet design notes", section 2).
 - A dropout of the supply to 0 V for 2 us leaves the bias source at a few
   per cent of its current and VREF near 0.22 V for 300 to 600 us at tt
   ("Suivet design notes", section 12.7). Dips to 1.3 V and line steps lift
   VREF by up to 12.7 % and 15.8 %. No row holds these waveforms yet; the
   supply supervision that resets the reference on a supply fault is not
   built.
+- The start needs a supply ramp of 10 us or longer from 0 V. With a 1 us
+  ramp VREF fails the 200 us start at tt (section 8.5).
 - The trim sets the TC only. VREF after trim spreads from 0.7521 to
   0.8003 V over the parts of section 4.2.
 - The row tc_trimmed of the core configuration (``signoff run
@@ -1026,7 +1060,7 @@ The items below are not met, not yet built or held open by sign-off.
   whole reference, and the bias source, start-up and follower stay
   schematic, while the core itself is extracted and meets the row in every
   sample (16.9 to 27.8 ppm/°C over 60 parts, sign-off run of commit
-  5c6adf0).
+  1d5695a).
 - The model holds binary bit weights, so it does not follow the bit
   mismatch of one part (section 7.4), and it has no start-up or settling
   behaviour. Its supply term is linear over 1.62 to 1.98 V and fitted at

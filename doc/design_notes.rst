@@ -345,84 +345,139 @@ Every bench was run once outside CI at the crossings that the ranges of the
 specification allow beyond its three corners, with `make crossings`
 (benches/crossings.toml, which takes the cells, benches and rows of
 signoff/suivet.toml and adds these corners). The core is extracted in these
-runs and the other blocks are schematic. The figures of the circuit as it
-now stands are listed below. The tc bench sweeps its own temperatures, so
-only process and supply move its figures.
+runs and the other blocks are schematic, with no mismatch. The figures
+below come from the run on commit 1d5695a, with ff, 1.62 V, −20 °C added to
+the crossings. The tc bench sweeps its own temperatures, so only process and
+supply move its figures.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 13 13 13 13 13 13
+   :widths: 23 11 11 11 11 11 11 11
 
    * - Figure
      - ss, 1.62 V, −20 °C
      - ff, 1.62 V, 85 °C
+     - ff, 1.62 V, −20 °C
      - ss, 1.62 V, 85 °C
      - ff, 1.98 V, −20 °C
      - ff, 1.98 V, 85 °C, passives high
      - ss, 1.62 V, −20 °C, passives low
    * - VREF at code 16 (V)
-     - 0.7434
-     - 0.7099
-     - 0.7392
-     - 0.7208
-     - 0.7161
-     - 0.7434
+     - 0.7761
+     - 0.7380
+     - 0.7452
+     - 0.7706
+     - 0.7453
+     - 0.7382
+     - 0.7761
    * - Start-up error at 200 us (%)
-     - 3.3e-4
-     - 1.5e-4
-     - 7.7e-4
-     - 3.4e-3
-     - 0.021
-     - 6.9e-4
-   * - Overshoot at power-up (%)
-     - 1.45
-     - 2.01
-     - 2.47
-     - 2.96
-     - 1.80
-     - 1.62
+     - 0.0035
+     - 0.0015
+     - 0.00058
+     - 0.00013
+     - 3.8e-05
+     - 3.5e-05
+     - 0.00094
+   * - Overshoot at power-up, code 16 (%)
+     - 4.18
+     - 3.10
+     - 2.98
+     - 3.07
+     - 3.03
+     - 2.97
+     - 4.60
+   * - Overshoot at power-up, worst of codes 0, 16, 31 (%)
+     - 6.85
+     - 3.71
+     - 3.05
+     - 3.17
+     - 3.17
+     - 3.03
+     - 10.96
    * - Start from a low current, error at 200 us (%)
-     - 9.1e-4
-     - 7.9e-5
-     - 3.8e-4
-     - 4.5e-5
-     - 6.3e-5
-     - 7.7e-4
+     - 0.00042
+     - 0.00012
+     - 0.00034
+     - 0.00032
+     - 0.00034
+     - 0.00012
+     - 0.0012
+   * - Brown-out overshoot (%)
+     - 3.63
+     - 3.43
+     - 3.52
+     - 3.28
+     - 3.68
+     - 3.43
+     - 4.06
+   * - Slow-ramp overshoot (%)
+     - 3.12
+     - 3.12
+     - 2.96
+     - 3.17
+     - 3.01
+     - 3.01
+     - 3.35
    * - PSRR at 100 Hz, worst of codes 0, 16, 31 (dB)
-     - 34.1
-     - 33.2
-     - 32.9
-     - 33.8
-     - 33.3
-     - 34.1
+     - 67.7
+     - 63.2
+     - 68.8
+     - 61.1
+     - 77.7
+     - 70.6
+     - 67.6
+   * - Least PSRR up to 100 kHz (dB)
+     - 22.0
+     - 23.6
+     - 23.4
+     - 22.3
+     - 24.7
+     - 23.1
+     - 22.9
    * - Noise 0.1 to 10 Hz, worst code (uVrms)
-     - 37.0
-     - 42.8
-     - 43.1
-     - 37.9
-     - 43.8
-     - 37.0
-   * - Worst phase margin (°)
-     - 56.6
-     - 57.4
-     - 56.9
-     - 53.3
-     - 58.3
-     - 55.4
+     - 36.0
+     - 40.6
+     - 35.8
+     - 40.8
+     - 35.8
+     - 40.6
+     - 36.0
+   * - Worst phase margin, codes 0, 26, 27, 31 (°)
+     - 53.9
+     - 54.6
+     - 53.9
+     - 54.0
+     - 54.0
+     - 55.5
+     - 52.9
    * - Trimmed TC (ppm/°C), code
-     - 23.0, 13
-     - 18.4, 12
-     - 23.0, 13
-     - 21.0, 12
-     - 21.0, 12
-     - 23.0, 13
+     - 22.0, 12
+     - 26.2, 10
+     - 26.2, 10
+     - 22.0, 12
+     - 27.1, 10
+     - 27.1, 10
+     - 22.0, 12
 
-Every row held at every crossing. The start at slow process and 1.98 V,
-which the list above does not hold, was found the latest: VREF was within
-0.59 % of its final value at 200 us, because the node late of the start-up
-rises with the supply and is discharged by a fixed current, so the bleed on
-the extractor fades last there. It is kept as the project row
-startup_slow_high_supply.
+Every row held at every crossing but one. At ss, 1.62 V, −20 °C with the
+passives low, VREF peaked 10.96 % above its final value at code 0 during
+power-up, against the 10 % of the project row powerup_overshoot_codes. The
+circuit before the change of section 13 gave 10.90 % there (the same bench
+on commit 72385a0), so the miss is older than that change, and it is listed
+in signoff/pending. At code 0 the peak grows as the capacitors fall: 3.34 %
+with the passives high (the slow corner, sign-off run of commit 1d5695a),
+6.85 % with typical passives and 10.96 % with low ones, which points at the
+MIM release timer of the start-up. That was not isolated.
+
+The stability bench's rows that set their own supply and temperature
+(phase_margin_crossings, phase_margin_low_supply) ran at each crossing's
+process and passives too. Their least margin is 52.9° in the range and
+51.98° at 1.45 V, the amplifier at code 26 at ss with the passives low.
+
+The start at slow process and 1.98 V, which the list above does not hold,
+was found the latest on an earlier circuit, because the node late of the
+start-up rose with the supply and was discharged by a fixed current. It is
+kept as the project row startup_slow_high_supply, with 20 mismatch samples.
 
 The first circuit had been run at the same crossings before the extractor,
 the start-up and the bias source changed. It held every row there too, with
@@ -1845,3 +1900,254 @@ of the supply-good detector, which resets every state node when the supply
 falls, is the fix, and is listed in signoff/pending; none of these
 waveforms is yet a row, and the peaks above 10 % miss the limits that the
 supervision's rows will set.
+
+13. Follower margin at the crossings
+====================================
+
+At ff, 1.62 V, −20 °C the follower loop had 49.62° at codes 26 and 27 and
+49.96° at code 31, against the specification's 50°, on the schematic
+(`signoff sim signoff/suivet.toml stability --samples 0 --schematic` on
+commit 72385a0 with the stability bench of commit 1d5695a). The stability
+bench had run codes 0 and 31 only, and no bench held ff at low supply and
+low temperature. With the core extracted the same crossing gives the
+follower 53.8°, and the least margin there, 52.98°, is the amplifier's at
+code 26, so the row phase_margin_crossings, as `signoff run` judges it with
+the core extracted, holds on that circuit and misses only on the schematic.
+The extracted core loads vcore, the follower's input, and the follower's
+margin depends on that load: 0.1 pF added to vcore on the schematic raised
+it from 49.7° to 50.9°, 0.3 pF to 53.4° and 1 pF to 60.1° (the stability
+deck with a capacitor added, outside the project's benches).
+
+The zero resistor XMRZ (nfet_01v8_lvt W 0.42 L 5 in series with XCD from
+vo1 to vdd) had its gate on vdd, so its gate drive was XMPO's VSG and its
+body effect grew with vo1. Its resistance spread from 74 to 313 kohm over the
+crossings of the three processes with 1.62 and 1.98 V and −20 and 85 °C, or
+4.5 to 15.5/gm2, and the margin followed that ratio. The figures below, and
+those of the attempts, come from the stability deck as `signoff sim`
+writes it, with the follower swapped and the core schematic, at code 26,
+run outside the project's benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Crossing
+     - XMRZ (kohm)
+     - XMRZ · gm2
+     - Follower margin (°)
+   * - ff, 1.62 V, −20 °C
+     - 74
+     - 4.5
+     - 49.7
+   * - ff, 1.98 V, −20 °C
+     - 83
+     - 5.1
+     - 51.2
+   * - tt, 1.8 V, 27 °C
+     - 140
+     - 7.5
+     - 59.4
+   * - ff, 1.98 V, 85 °C
+     - 217
+     - 11.9
+     - 61.9
+   * - ss, 1.98 V, 85 °C
+     - 313
+     - 15.5
+     - 70.6
+
+13.1 Attempt 1: a longer resistor on vdd
+----------------------------------------
+
+A longer XMRZ raised the margin at every crossing, as listed below (code 26).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - XMRZ length
+     - ff, 1.62 V, −20 °C (°)
+     - ff, 1.98 V, 85 °C (°)
+   * - 3 um
+     - 44.8
+     - 55.9
+   * - 5 um
+     - 49.7
+     - 61.9
+   * - 7.5 um
+     - 54.1
+     - 65.9
+   * - 10 um
+     - 57.4
+     - 68.1
+   * - 15 um
+     - 61.8
+     - 70.1
+
+It kept the 4:1 spread, so the cold margin was bought with a larger
+resistance when hot. At L 10 the power-up overshoot at fast rose from 3.7 to
+5.8 % (worst of codes 0, 16 and 31) and from 3.4 to 5.3 % at code 16
+(`signoff sim signoff/suivet.toml powerup_codes powerup --corner fast
+--samples 0` on a copy of the project), with 6.7 % already seen over the
+mismatch samples of fast. The supply rejection did not move (21.53 and
+21.49 dB at 100 kHz, slow). This attempt was not kept.
+
+13.2 Attempt 2: a replica on a PMOS diode
+-----------------------------------------
+
+XMRZ's gate was taken from a weak-inversion diode XMRD fed 11 nA, whose
+source sat on a pfet_01v8 diode meant to copy vo1 at XMPO's current
+density. The narrow diode (W 0.42 L 1.8, then W 0.5 L 1) sat 77 to 132 mV
+above vo1 against the wide XMPO, and the offset changed with temperature, so
+XMRZ read 12 to 37 kohm and the follower had 37.6 to 47.9°. This attempt was
+not kept.
+
+13.3 Attempt 3: a replica on vo1
+--------------------------------
+
+XMRD's source is returned to vo1 by a source follower on vo1 (XMF) and a
+diode matched to it (XMD2), fed equal currents, so the offset is a matter of
+matching and sits 7 to 10 mV above vo1. XMRZ carries no DC current, so in
+weak inversion its conductance is its W/L times XMRD's density over UT and
+scales as 1/gm2, which is XMPO's n·UT over a copy of the same bias current.
+The geometries tried are listed below (code 26, thirteen crossings and
+corners).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 24 26 26
+
+   * - XMRD
+     - XMRZ
+     - XMRZ (kohm)
+     - Follower margin (°)
+   * - W 0.5 L 2
+     - W 5.75 L 2
+     - 120 to 308
+     - 58.6 to 67.0
+   * - W 1 L 1
+     - W 11.5 L 1
+     - 107 to 240
+     - 55.0 to 66.6
+   * - W 2 L 2
+     - W 23 L 2
+     - 118 to 235
+     - 54.6 to 67.0
+   * - W 0.5 L 8
+     - W 3 L 4
+     - 161 to 301
+     - 60.5 to 68.4
+   * - W 1 L 4 (kept)
+     - W 5.75 L 2
+     - 162 to 252
+     - 58.8 to 67.8
+
+A deeper weak inversion of XMRD did not narrow the spread over temperature,
+since XMRD's current is flat while UT rises. The power-up overshoot at fast,
+worst of codes 0, 16 and 31 (`signoff sim signoff/suivet.toml powerup_codes
+--corner fast --samples 0` on a copy of the project), was 4.0 % with XMRD at
+W 0.5 L 2, 3.7 % at W 1 L 1 and 4.3 % at W 0.5 L 8. The kept pair puts
+252 kohm at fast, 85 °C, against 217 kohm before, and gives 3.73 % (section
+13.4). Over 20 fixed-seed mismatch samples (seeds 1 to 20) at ff, 1.62 V,
+−20 °C and codes 0, 26, 27 and 31, the follower keeps 55.5 to 63.9°, the
+amplifier 54.5 to 55.8° and the bias loop 55.1 to 58.1°. The circuit before
+gave the follower 48.1 to 52.0° over the same samples at codes 26, 27 and
+31.
+
+13.4 Result
+-----------
+
+The least margin of each loop over the three corners, the twelve crossings of
+the row phase_margin_crossings and 1.45 V is listed below, from
+`signoff sim signoff/suivet.toml stability --samples 0 --schematic` and from
+`signoff run signoff/suivet.toml` (core extracted), both on commit 1d5695a.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Loop
+     - Schematic, in the range
+     - Extracted, in the range
+     - Extracted, 1.45 V
+   * - bias source
+     - 56.5° (fast, 1.62 V, −20 °C)
+     - 56.5°
+     - 69.8°
+   * - asymmetric amplifier
+     - 55.1° (code 26)
+     - 52.9° (fast, 1.62 V, −20 °C, code 26)
+     - 53.7°
+   * - follower
+     - 58.9° (fast, 1.62 V, −20 °C, code 26)
+     - 61.0°
+     - 57.0° (tt, code 0)
+
+Codes 26 and 27 also hold the amplifier's least margin, 52.9° against the
+54.7° of code 31 that the sign-off run of commit 5c6adf0 gave as the least.
+At slow, 1.45 V every operating point of the stability bench is reached
+only through ngspice's transient fallback, as it was before this change,
+and the bench's script checks that each is the live point.
+
+The same sign-off run ended SIGNOFF PASS with every row met and both
+planted faults caught. Against the run of commit 5c6adf0 the power-up
+overshoot at fast is 3.46 % (3.7 before), 3.73 % over codes 0, 16 and 31
+(3.8) and 6.85 % over 60 mismatch samples (6.7), the slow-ramp overshoot
+9.08 % (9.2), the least supply rejection up to 100 kHz 21.16 dB at slow
+(21.53), the noise 35.96 to 40.61 uVrms (36.0 to 40.6) and the supply
+current 6.24 uA at tt (6.22). Above 100 kHz, where no row holds it, the
+rejection at tt falls to 6.8 to 7.0 dB between 794 kHz and 1 MHz, against
+7.3 to 7.9 dB between 630 and 800 kHz before (`make plots` on both
+commits). VREF moved by less than 2 uV, so the trim
+table and the model fit stand. The follower's block testbench
+(benches/blocks/buffer.sp) gives 73.4 to 78.4° at the three corners, against
+70.2 to 77.1° before.
+
+With 20 mismatch samples at ff, 1.62 V, −20 °C (`signoff sim
+signoff/suivet.toml powerup --corner fast --at vdd=1.62 --at temp=-20
+--samples 20`), the power-up overshoot is 3.2 to 7.5 %. The circuit before
+gave 4.4 to 10.6 % there, sample 7 above the 10 % of the project row, so the
+zero resistor also set the overshoot at that crossing.
+
+The supply waveforms of section 12.7 were run again for the circuit before
+and after this change (the power-up deck of the sign-off run with its supply
+waveform replaced, code 16, core extracted, outside the project's benches,
+no mismatch, the event at 400 us), with a dip to 1.45 V and a 1 us ramp
+added. The peak is VREF's largest value after the event over its value at
+the end of the run, at any point of the record, so it includes the rise of
+about 3 % that follows each connection of the sampling capacitor. The error
+is read at the end of a connect phase.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Waveform, tt / slow / fast
+     - 72385a0
+     - 1d5695a
+   * - dip to 1.3 V for 20 us, 1 us edges, peak (%)
+     - 8.1 / 3.5 / 6.2
+     - 6.5 / 3.1 / 6.8
+   * - dip to 1.45 V for 50 us, 1 us edges, peak (%)
+     - 5.1 / 4.3 / 6.4
+     - 4.8 / 3.5 / 7.0
+   * - ramp to 1.0 V held 300 us, then to the supply, peak (%)
+     - 3.7 / 3.8 / 15.1
+     - 3.7 / 3.3 / 15.1
+   * - line step 1.62 to 1.98 V and back, 1 us edges, peak (%)
+     - 5.2 / 6.0 / 4.7
+     - 5.0 / 4.9 / 4.9
+   * - the same, error 20 us after each edge (%)
+     - 0.59 / 0.67 / 0.48
+     - 0.59 / 0.67 / 0.48
+   * - 1 us ramp from 0 V, error 200 us after its start (%)
+     - 100 / 0.006 / 0.013
+     - 100 / 0.006 / 0.013
+   * - dropout to 0 V for 2 us, VREF 500 us after the return (V)
+     - 0.709 / 0.258 / 0.738
+     - 0.703 / 0.366 / 0.738
+
+The dropout still leaves the bias source hanging at tt and slow, as section
+12.7 records (VREF settles at 0.756 and 0.776 V there), and the 1 us ramp fails the start at tt for both circuits;
+neither waveform is a row yet, and the change of this section moves neither
+outcome.

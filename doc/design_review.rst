@@ -451,6 +451,12 @@ below the supply range. Each finding below was shown by a run.
      - moderate
      - as 35
      - plan, section 7.1
+   * - 39
+     - Follower margin 49.6° at ff, 1.62 V, −20 °C, codes 26 and 27
+       (schematic): the zero resistor, gated from vdd, fell to 74 kohm.
+     - moderate
+     - Gate from a weak-inversion replica on vo1 (design notes, section 13).
+     - row phase_margin_crossings
 
 6. Cases that held
 ==================
