@@ -95,10 +95,10 @@ XCM    vo1    out                  sky130_fd_pr__cap_mim_m3_1  W=10       L=10  
 XMRZ   vo1    zgate  rdn    vss    sky130_fd_pr__nfet_01v8_lvt W=5.75     L=2        nf=1       ad=1.6675  as=1.6675  pd=12.08   ps=12.08   $ 11.5 times XMRD's W/L, 158 to 256 kohm or 8.6 to 14/gm2 at the three corners
 XCD    rdn    vdd                  sky130_fd_pr__cap_mim_m3_1  W=31.41    L=31.41                                                           $ about 2 pF, with XMRZ a damping zero for the inner loop
 XMPG   zgate  pb     vdd    vdd    sky130_fd_pr__pfet_01v8     W=2        L=2        nf=1       ad=0.58    as=0.58    pd=4.58    ps=4.58    $ copy of XMPB, 11 nA into XMRD
-XMRD   zgate  zgate  zsrc   vss    sky130_fd_pr__nfet_01v8_lvt W=1        L=4        nf=1       ad=0.29    as=0.29    pd=2.58    ps=2.58    $ 10 to 11.6 nA in weak inversion, 4 um2 against its mismatch with XMRZ
+XMRD   zgate  zgate  zsrc   vss    sky130_fd_pr__nfet_01v8_lvt W=1        L=4        nf=1       ad=0.29    as=0.29    pd=2.58    ps=2.58    $ 10.1 to 11.7 nA in weak inversion, 4 um2 against its mismatch with XMRZ
 XMD2   zsrc   zsrc   zfol   vss    sky130_fd_pr__nfet_01v8_lvt W=10       L=1        nf=1       ad=2.9     as=2.9     pd=20.58   ps=20.58   $ matched to XMF, zsrc 7 to 10 mV above vo1 in the range, 21 mV at slow, 1.45 V
 XMF    vdd    vo1    zfol   vss    sky130_fd_pr__nfet_01v8_lvt W=10       L=1        nf=1       ad=2.9     as=2.9     pd=20.58   ps=20.58   $ deep weak inversion, zfol 0.19 V above vss at slow, 0.05 V at 1.45 V
-XMNZ1  zfol   ib     zsink  vss    sky130_fd_pr__nfet_01v8     W=2        L=16       nf=1       ad=0.58    as=0.58    pd=4.58    ps=4.58    $ 2-stack of L 16, 21 to 22 nA, XMRD's current and an equal one for XMF
+XMNZ1  zfol   ib     zsink  vss    sky130_fd_pr__nfet_01v8     W=2        L=16       nf=1       ad=0.58    as=0.58    pd=4.58    ps=4.58    $ 2-stack of L 16, 20.5 to 23.8 nA, XMRD's current and XMF's within 7 %
 XMNZ2  zsink  ib     vss    vss    sky130_fd_pr__nfet_01v8     W=2        L=16       nf=1       ad=0.58    as=0.58    pd=4.58    ps=4.58    $ as XMNZ1
 
 * Estimated wire loads
