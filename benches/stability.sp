@@ -56,7 +56,8 @@ vconn  pconn  0  dc {vdd}
 * long enough for the start-up's release timer to expire.
 optran 1 1 1 0.5u 400u 0
 
-* the amplifier and the follower have their least margins at codes 26 and 27
+* in the supply range the amplifier and the follower have their least
+* margins at codes 26 and 27
 foreach code 0 26 27 31
   alterparam code = $code
   reset

@@ -82,13 +82,14 @@ XMH    vo1    run    vdd    vdd    sky130_fd_pr__pfet_01v8     W=2        L=0.5 
 * rises and XMI2 is still off: without it VREF overshot 8.2 % after release
 * at fast, code 31, with it 3.5 %, and the worst supply gain up to 100 kHz
 * rises from -28.3 to -26.9 dB at tt (design notes, section 12.4).
-XCC    c1     out                  sky130_fd_pr__cap_mim_m3_1  W=29.85    L=29.85                                                           $ about 1.8 pF, dominant pole; the loop's margin is 73 to 78 degrees at 6 pF in the block testbench
+XCC    c1     out                  sky130_fd_pr__cap_mim_m3_1  W=29.85    L=29.85                                                           $ about 1.8 pF, dominant pole; the loop's margin is 73 to 78 degrees at 6 pF at the three corners in the block testbench
 XCM    vo1    out                  sky130_fd_pr__cap_mim_m3_1  W=10       L=10                                                              $ about 0.2 pF, a small direct Miller path that pulls vo1 up while out slews
 
 * Zero resistor
 * XMRZ carries no DC current. In weak inversion its conductance is then its
 * W/L times XMRD's current density over UT, whatever the thresholds, so it
-* follows 1/gm2 over supply and temperature. XMF and XMD2 are matched and
+* scales as 1/gm2 does, less the rise of the bias current with temperature
+* (8.7 to 13.8/gm2 over the crossings). XMF and XMD2 are matched and
 * carry equal currents, which puts XMRD's source on vo1 and gives both the
 * same body effect. With its gate on vdd XMRZ took XMPO's VSG and fell to
 * 74 kohm at fast, 1.62 V, -20 C (design notes, section 13).

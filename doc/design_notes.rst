@@ -1909,8 +1909,8 @@ At ff, 1.62 V, −20 °C the follower loop had 49.62° at codes 26 and 27 and
 (`signoff sim signoff/suivet.toml stability --samples 0 --schematic` on
 commit 72385a0 with the stability bench of commit 1d5695a). The stability
 bench had run codes 0 and 31 only, and no bench held ff at low supply and
-low temperature. With the core extracted the same crossing gives the
-follower 53.8°, and the least margin there, 52.98°, is the amplifier's at
+low temperature. With the core extracted (the same command without
+--schematic) the same crossing gives the follower 53.8°, and the least margin there, 52.98°, is the amplifier's at
 code 26, so the row phase_margin_crossings, as `signoff run` judges it with
 the core extracted, holds on that circuit and misses only on the schematic.
 The extracted core loads vcore, the follower's input, and the follower's

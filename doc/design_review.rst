@@ -455,8 +455,8 @@ below the supply range. Each finding below was shown by a run.
      - Follower margin 49.6° at ff, 1.62 V, −20 °C, codes 26 and 27
        (schematic): the zero resistor, gated from vdd, fell to 74 kohm.
      - moderate
-     - Gate from a weak-inversion replica on vo1 (design notes, section 13).
-     - row phase_margin_crossings
+     - Replica-biased gate on vo1 (design notes, section 13).
+     - row phase_margin_crossings; stability bench with --schematic
 
 6. Cases that held
 ==================

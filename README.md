@@ -140,4 +140,4 @@ One whole `signoff run signoff/suivet.toml` of commit 1d5695a took 21 min 27 s o
 
 ## 7. CI
 
-`.ci/run` prints its wall time on its last line. On a clean clone of commit a88ae8c on 8 cores, with an empty HOME and a copy of the shared documents beside it, it took 1738 s: pytest passed 202 tests, `signoff run signoff/suivet.toml` ended with SIGNOFF PASS (spec 1312 s, faults 96 s) and `signoff run signoff/suivet_core.toml` with SIGNOFF OPEN on its TC row only (exit 0). That is within the CI budget of 30 minutes, with 62 s to spare, and beyond the 15 minutes aimed at for 8 cores; `make plots` ran on two more cores for the first half of it. The 80 mismatch power-up runs (about 48 CPU-min at 36 s each) and the line bench's DC sweeps (about 4 minutes a corner with the core extracted) take most of the time.
+`.ci/run` prints its wall time on its last line. On a clean clone of commit fc86e9c on 8 cores, with an empty HOME and a copy of the shared documents beside it and nothing else running, it took 1561 s: pytest passed 202 tests, `signoff run signoff/suivet.toml` ended with SIGNOFF PASS (spec 1149 s, faults 98 s) and `signoff run signoff/suivet_core.toml` with SIGNOFF OPEN on its TC row only (exit 0). That is within the CI budget of 30 minutes, with 239 s to spare, and beyond the 15 minutes aimed at for 8 cores. The 80 mismatch power-up runs (about 48 CPU-min at 36 s each), the line bench's DC sweeps (about 4 minutes a corner with the core extracted) and the 18 stability runs (about 49 s each) take most of the time.
